@@ -1,0 +1,3 @@
+from trisub.cli import main
+
+raise SystemExit(main())

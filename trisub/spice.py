@@ -1,0 +1,67 @@
+"""ngspice runs"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from trisub.design import ROOT
+
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / MODELS).is_file():
+        raise SpiceError(f"PDK_ROOT must hold {MODELS}")
+    return Path(root)
+
+
+def header(process="tt", temp=27, vdd=None, mismatch=False):
+    """The model lines that sign-off would add, for a run outside it."""
+    lines = [f".lib {pdk_root() / MODELS} {process}", f".temp {temp}"]
+    if mismatch:
+        lines.append(".param mc_mm_switch=1")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    return "\n".join(lines) + "\n"
+
+
+def prepare(folder):
+    """Make a run folder with the .spiceinit that every run of the project uses."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return folder
+
+
+def run(deck, folder, name="run", timeout_runs=1):
+    """Run one deck in its own folder, one thread, and return what it printed.
+
+    Any ngspice error, or a run that ends early, raises SpiceError.
+    """
+    folder = prepare(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, env=environment)
+    (folder / f"{name}.out").write_text(done.stdout + done.stderr)
+    errors = [line for line in (done.stdout + done.stderr).splitlines()
+              if re.match(r"\s*(Error|ERROR|Fatal)", line) or "could not find a valid modelname" in line]
+    if done.returncode != 0 or errors:
+        raise SpiceError(f"ngspice failed in {folder / name}.sp: " + ("; ".join(errors[:3]) or f"exit {done.returncode}"))
+    return done.stdout
+
+
+def figures(text):
+    """Every 'name = number' line, the last value of each name."""
+    found = {}
+    for name, value in re.findall(rf"(?m)^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$", text):
+        found[name.lower()] = float(value)
+    return found
