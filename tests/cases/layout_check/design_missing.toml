@@ -1,0 +1,4 @@
+# The device table does not exist
+failures = ["design"]
+figures = ["check-layout FAIL"]
+design = "missing"

@@ -1,0 +1,4 @@
+# The GDS is random bytes
+failures = ["gds"]
+figures = ["cannot be read"]
+gds = "garbled"

@@ -1,0 +1,4 @@
+# No GDS is written
+failures = ["gds"]
+figures = ["does not exist"]
+gds = "missing"

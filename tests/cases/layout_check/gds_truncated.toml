@@ -1,0 +1,4 @@
+# The GDS stops halfway
+failures = ["gds"]
+figures = ["cannot be read"]
+gds = "truncated"
