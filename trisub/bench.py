@@ -1,0 +1,133 @@
+"""Bench runs outside sign-off"""
+
+import argparse
+import math
+import re
+import tomllib
+from pathlib import Path
+
+from trisub import spice
+from trisub.cli import progress
+from trisub.design import ROOT
+
+LIMITS = ROOT / "signoff" / "ota.limits.toml"
+DECKS = ROOT / "build" / "benches"
+NETLIST = ROOT / "build" / "netlist" / "ota_mirrors.spice"
+RUNS = ROOT / "build" / "bench"
+DEFAULT_CORNER = "tt27_1v20"
+
+# Figures that each bench must print
+FIGURES = {
+    "mirror": ("copy_error_pct", "worst_output", "worst_v", "itail_na", "isink1_na", "isink2_na", "idd_na"),
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corners(path=LIMITS):
+    """Corner name to (process, temp, vdd) from the locked specification."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+        return {entry["name"]: (entry["process"], entry["temp"], entry["vdd"]) for entry in data["corner"]}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise BenchError(f"cannot read the corners from {path}: {error}") from None
+
+
+def cell_netlist(path):
+    """A cell netlist with the top .subckt lines that xschem comments out restored, and no .end."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise BenchError(f"no netlist {path}: run make netlist (or signoff extract for the extracted one)")
+    text = path.read_text()
+    text = re.sub(r"(?m)^\*\*(\.subckt\s)", r"\1", text)
+    text = re.sub(r"(?m)^\*\*(\.ends\b)", r"\1", text)
+    text = re.sub(r"(?mi)^\.end\s*$", "", text)
+    if not re.search(r"(?mi)^\.subckt\s", text):
+        raise BenchError(f"{path} defines no subcircuit")
+    return text
+
+
+def subcircuits(text):
+    return {name.lower() for name in re.findall(r"(?mi)^\.subckt\s+(\S+)", text)}
+
+
+def drop_subcircuits(deck, names):
+    """The deck without its own copies of the named subcircuits."""
+    kept = []
+    skipping = False
+    for line in deck.splitlines():
+        start = re.match(r"(?i)^\.subckt\s+(\S+)", line)
+        if start and start.group(1).lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and re.match(r"(?i)^\.ends\b", line):
+            skipping = False
+    if skipping:
+        raise BenchError("the deck has a .subckt with no .ends")
+    return "\n".join(kept) + "\n"
+
+
+def compose(name, corner, netlist=NETLIST, decks=DECKS, limits=LIMITS):
+    """The deck of one bench at one corner, with its models and cells, and the text of the cells."""
+    table = corners(limits)
+    if corner not in table:
+        raise BenchError(f"no corner {corner} in {limits}; the corners are {', '.join(table)}")
+    process, temp, vdd = table[corner]
+    path = Path(decks) / f"{name}.spice"
+    if not path.is_file() or path.stat().st_size == 0:
+        raise BenchError(f"no bench deck {path}: run make netlist")
+    cells = cell_netlist(netlist)
+    body = drop_subcircuits(path.read_text(), subcircuits(cells))
+    deck = f"* {name} bench at {corner}\n{spice.header(process, temp, vdd)}.include cells.spice\n{body}"
+    return deck, cells
+
+
+def read_figures(text, expected=()):
+    """The figures that a run printed; a figure that is missing, garbled or not finite is an error."""
+    for match in re.finditer(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$", text):
+        if match.group(1).lower() in expected and not re.fullmatch(spice.NUMBER, match.group(2)):
+            raise BenchError(f"unreadable figure: {match.group(0).strip()}")
+    figures = spice.figures(text)
+    if not figures:
+        raise BenchError("the run printed no figures")
+    for name in expected:
+        if name not in figures:
+            raise BenchError(f"the run printed no {name}")
+        if not math.isfinite(figures[name]):
+            raise BenchError(f"{name} is {figures[name]}")
+    if "worst_output" in expected and figures["worst_output"] not in (1, 2, 3):
+        raise BenchError(f"worst_output is {figures['worst_output']:g}, not 1, 2 or 3")
+    return figures
+
+
+def run(name, corner=DEFAULT_CORNER, netlist=NETLIST, folder=None, decks=DECKS, limits=LIMITS):
+    """Run one bench at one corner and return its figures."""
+    deck, cells = compose(name, corner, netlist, decks, limits)
+    folder = Path(folder) if folder else RUNS / name / corner
+    spice.prepare(folder)
+    (folder / "cells.spice").write_text(cells)
+    try:
+        text = spice.run(deck, folder, name)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+    return read_figures(text, FIGURES.get(name, ()))
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="trisub bench", description="run a bench deck outside sign-off at one corner")
+    parser.add_argument("name", help="bench deck build/benches/NAME.spice")
+    parser.add_argument("--corner", default=DEFAULT_CORNER)
+    parser.add_argument("--netlist", type=Path, default=NETLIST, help="cell netlist (default: the schematic's)")
+    args = parser.parse_args(argv)
+    progress(f"running {args.name} at {args.corner} on {args.netlist}")
+    try:
+        figures = run(args.name, args.corner, args.netlist)
+    except (BenchError, spice.SpiceError) as error:
+        print(f"error: {error}")
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
