@@ -23,11 +23,10 @@ def pdk_root():
     return Path(root)
 
 
-def header(process="tt", temp=27, vdd=None, mismatch=False):
-    """The model lines that sign-off would add, for a run outside it."""
-    lines = [f".lib {pdk_root() / MODELS} {process}", f".temp {temp}"]
-    if mismatch:
-        lines.append(".param mc_mm_switch=1")
+def header(process="tt", temp=27, vdd=None, seed=None):
+    """The model lines that sign-off would add, for a run outside it. A seed draws one mismatch sample."""
+    section = f"{process}_mm" if seed else process
+    lines = [f".lib {pdk_root() / MODELS} {section}", f".option seed={seed or 1}", f".temp {temp}"]
     if vdd is not None:
         lines.append(f".param vdd={vdd}")
     return "\n".join(lines) + "\n"

@@ -46,9 +46,9 @@ def deck(cell, vdd, temp, tail_variant="plain"):
         tail_node = "tailx"
         extra = ("ecopy gate_copy 0 ibias 0 1\n"
                  "vshift gate_copy cascode_gate 0.15\n"
-                 "xcascode tailx cascode_gate itail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=4\n")
+                 "xcascode tailx cascode_gate itail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=16\n")
     if tail_variant == "long":
-        cell = cell.replace("L=8 W=16 nf=16", "L=20 W=16 nf=16")
+        cell = re.sub(r"(?im)^(x\S+ .*sky130_fd_pr__pfet_01v8_lvt L=)8 ", r"\g<1>20 ", cell)
     return f"""* mirror network sweep
 {spice.header('tt', temp)}
 {cell}
@@ -139,13 +139,64 @@ def report(vdd=1.2, temp=27):
     return "\n".join(lines)
 
 
+def switch_deck(cell, vdd, seed, copy_fingers):
+    """The V_SW branch at nominal outputs, one mismatch sample."""
+    if copy_fingers:
+        cell, count = re.subn(r"(?im)^(xMB8 .* W=)\d+ nf=\d+", rf"\g<1>{copy_fingers} nf={copy_fingers}", cell)
+        if count != 1:
+            raise ValueError("the netlist has no device MB8 to resize")
+    return f"""* switch bias mismatch sample
+{spice.header('tt', 27, seed=seed)}
+{cell}
+vdd vdd 0 {vdd}
+iref ibias 0 50n
+vtail itail 0 {vdd / 2 + 0.25}
+vs1 isink1 0 0.13
+vs2 isink2 0 0.13
+xdut vdd 0 ibias itail isink1 isink2 vbn vcn vcp vsw ota_mirrors
+.control
+op
+let drop = v(vdd) - v(xdut.swt)
+let level = v(vsw)
+echo copy_drop_v = $&drop
+echo vsw_v = $&level
+.endc
+.end
+"""
+
+
+def switch_spread(samples=40, vdd=1.08, copy_fingers=None, netlist=NETLIST, folder=FOLDER):
+    """The copy's drop and V_SW over mismatch samples with fixed seeds."""
+    cell = cell_text(netlist)
+    drops, levels = [], []
+    for seed in range(1, samples + 1):
+        text = spice.run(switch_deck(cell, vdd, seed, copy_fingers), Path(folder) / f"switch_{copy_fingers or 'design'}", f"seed{seed}")
+        figures = spice.figures(text)
+        if "copy_drop_v" not in figures or "vsw_v" not in figures:
+            raise spice.SpiceError(f"sample {seed} printed no copy_drop_v or vsw_v")
+        drops.append(figures["copy_drop_v"])
+        levels.append(figures["vsw_v"])
+    return numpy.array(drops), numpy.array(levels)
+
+
+def switch_report(samples=40, vdd=1.08):
+    lines = [f"[V_SW branch over {samples} mismatch samples, tt, 27 C, VDD {vdd} V, seeds 1 to {samples}]"]
+    for label, fingers in (("design, copy MB8 of 4 fingers against a sink of 2", None), ("copy MB8 of 2 fingers, equal to its sink", 2)):
+        drops, levels = switch_spread(samples, vdd, fingers)
+        lines.append(f"{label}: copy drop {drops.min() * 1000:.1f} mV to {drops.max() * 1000:.1f} mV "
+                     f"(mean {drops.mean() * 1000:.1f} mV, sigma {drops.std(ddof=1) * 1000:.1f} mV); "
+                     f"V_SW {levels.min():.3f} V to {levels.max():.3f} V")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="trisub sweep")
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--temp", type=float, default=27)
+    parser.add_argument("--samples", type=int, default=40, help="mismatch samples of the V_SW branch")
     parser.add_argument("--write", action="store_true", help=f"write {REPORT.relative_to(ROOT)}")
     args = parser.parse_args(argv)
-    text = report(args.vdd, args.temp)
+    text = report(args.vdd, args.temp) + "\n" + switch_report(args.samples)
     print(text)
     if args.write:
         REPORT.write_text(text + "\n")
