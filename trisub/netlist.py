@@ -42,6 +42,8 @@ def xschem(schematic, folder, name):
     except subprocess.TimeoutExpired:
         raise NetlistError(f"xschem took more than {TIMEOUT} s on {schematic}") from None
     (folder / f"{Path(name).stem}.xschem.log").write_text(done.stdout + done.stderr)
+    if output.is_file() and (missing := re.findall(r"(?m)^\*\s*(\S+) - +(\S+) +IS MISSING", output.read_text())):
+        raise NetlistError(f"xschem found no symbol for {', '.join(f'{instance} ({symbol})' for instance, symbol in missing[:5])} in {schematic}")
     if done.returncode != 0:
         raise NetlistError(f"xschem exited with {done.returncode} on {schematic}: {done.stderr.strip()[-400:]}")
     if not output.is_file() or output.stat().st_size == 0:

@@ -1,0 +1,165 @@
+"""Mirror bench tests"""
+
+from pathlib import Path
+
+import pytest
+
+from trisub import bench, design, netlist, spice
+
+CASES = Path(__file__).parent / "cases" / "mirror_bench"
+CORNER = "tt27_1v20"
+VDD = 1.2
+THERMAL = 8.617333e-5 * (27 + 273.15)
+REFERENCE = 50e-9
+
+# Hand-computed figures of the stand-in cells at 1.2 V and 27 C
+STAND_INS = {
+    "tail_worst": dict(copy_error_pct=2.75, worst_output=1, worst_v=1.1,
+                       itail_na=195.75, isink1_na=151.29325, isink2_na=150.64662, idd_na=250.0),
+    "sink1_worst": dict(copy_error_pct=1.82757, worst_output=2, worst_v=4 * THERMAL,
+                        itail_na=199.15, isink1_na=147.32331, isink2_na=151.29325, idd_na=252.67669),
+    "sink2_worst": dict(copy_error_pct=1.40102, worst_output=3, worst_v=6.5 * THERMAL,
+                        itail_na=197.875, isink1_na=150.64662, isink2_na=151.61656, idd_na=250.0),
+}
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    """The cell and the bench netlisted afresh from the committed schematics."""
+    folder = tmp_path_factory.mktemp("netlists")
+    print("netlisting ota_mirrors and the mirror bench")
+    cell = netlist.xschem(design.ROOT / "xschem" / "ota_mirrors.sch", folder / "cells", "ota_mirrors.spice")
+    netlist.xschem(design.ROOT / "xschem" / "benches" / "mirror.sch", folder / "benches", "mirror.spice")
+    return cell, folder / "benches"
+
+
+@pytest.mark.parametrize("case", sorted(STAND_INS))
+def test_stand_in(case, netlists, tmp_path):
+    _, decks = netlists
+    print(f"running the mirror bench on stand-in {case}")
+    figures = bench.run("mirror", CORNER, CASES / f"{case}.spice", tmp_path, decks)
+    print(figures)
+    expected = STAND_INS[case]
+    assert figures["worst_output"] == expected["worst_output"]
+    assert figures["copy_error_pct"] == pytest.approx(expected["copy_error_pct"], rel=1e-4)
+    assert figures["worst_v"] == pytest.approx(expected["worst_v"], abs=1e-5)
+    for name in ("itail_na", "isink1_na", "isink2_na", "idd_na"):
+        assert figures[name] == pytest.approx(expected[name], rel=1e-5), name
+
+
+def operating_point(cell, voltages, folder):
+    """Currents of the three outputs and the supply with the outputs held at the given voltages."""
+    deck = f"""* mirror outputs held at fixed voltages
+{spice.header('tt', 27, VDD)}.include {cell}
+x1 vdd 0 ibias itail isink1 isink2 vbn vcn vcp vsw ota_mirrors
+vsupply vdd 0 {{vdd}}
+iref ibias 0 50n
+vtail itail 0 {voltages[0]!r}
+vsink1 isink1 0 {voltages[1]!r}
+vsink2 isink2 0 {voltages[2]!r}
+.control
+op
+let tail = i(vtail)
+let sink1 = i(vsink1)
+let sink2 = i(vsink2)
+echo tail_a = $&tail
+echo sink1_a = $&sink1
+echo sink2_a = $&sink2
+quit
+.endc
+.end
+"""
+    figures = spice.figures(spice.run(deck, folder, "op"))
+    return figures["tail_a"], figures["sink1_a"], figures["sink2_a"]
+
+
+def test_second_simulation(netlists, tmp_path):
+    cell_path, decks = netlists
+    print("running the mirror bench on the schematic at tt")
+    figures = bench.run("mirror", CORNER, cell_path, tmp_path / "bench", decks)
+    print(figures)
+    worst = int(figures["worst_output"])
+
+    # Restore the top .subckt lines for a plain include
+    cell = tmp_path / "cell.spice"
+    cell.write_text(bench.cell_netlist(cell_path))
+
+    # Hold the worst output at its worst voltage and the others at nominal
+    voltages = [VDD / 2 + 0.25, 5 * THERMAL, 5 * THERMAL]
+    voltages[worst - 1] = figures["worst_v"]
+    print(f"operating point with output {worst} at {figures['worst_v']} V")
+    tail, sink1, sink2 = operating_point(cell, voltages, tmp_path / "op")
+
+    # The tail is sourced into its pin, each sink draws from its pin
+    currents = [tail / (4 * REFERENCE), -sink1 / (3 * REFERENCE), -sink2 / (3 * REFERENCE)]
+    error = abs(currents[worst - 1] - 1) * 100
+    print(f"copy error from the operating point {error:.4f} %, from the bench {figures['copy_error_pct']:.4f} %")
+    assert figures["copy_error_pct"] == pytest.approx(error, abs=0.05)
+    assert figures["copy_error_pct"] >= max(abs(value - 1) * 100 for value in currents) - 0.05
+
+    # The nominal currents read by the bench agree with the operating point at nominal
+    tail, sink1, sink2 = operating_point(cell, [VDD / 2 + 0.25, 5 * THERMAL, 5 * THERMAL], tmp_path / "nominal")
+    assert figures["itail_na"] == pytest.approx(tail * 1e9, rel=1e-4)
+    assert figures["isink1_na"] == pytest.approx(-sink1 * 1e9, rel=1e-4)
+    assert figures["isink2_na"] == pytest.approx(-sink2 * 1e9, rel=1e-4)
+    assert figures["idd_na"] > figures["itail_na"] + REFERENCE * 1e9
+
+
+def test_missing_netlist_fails(netlists, tmp_path):
+    _, decks = netlists
+    with pytest.raises(bench.BenchError, match="no netlist"):
+        bench.run("mirror", CORNER, tmp_path / "absent.spice", tmp_path, decks)
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="no bench deck"):
+        bench.run("mirror", CORNER, CASES / "tail_worst.spice", tmp_path / "run", tmp_path)
+
+
+def test_unknown_corner_fails(netlists, tmp_path):
+    _, decks = netlists
+    with pytest.raises(bench.BenchError, match="no corner"):
+        bench.run("mirror", "nokit27_1v20", CASES / "tail_worst.spice", tmp_path, decks)
+
+
+def test_netlist_without_subcircuit_fails(netlists, tmp_path):
+    _, decks = netlists
+    path = tmp_path / "flat.spice"
+    path.write_text("* no subcircuit\nr1 a b 1k\n")
+    with pytest.raises(bench.BenchError, match="no subcircuit"):
+        bench.run("mirror", CORNER, path, tmp_path / "run", decks)
+
+
+def test_garbled_run_fails(tmp_path):
+    print("running a bench that prints a figure in words")
+    with pytest.raises(bench.BenchError, match="unreadable figure: copy_error_pct"):
+        bench.run("mirror", CORNER, CASES / "tail_worst.spice", tmp_path, CASES / "garbled")
+
+
+GOOD = "itail_na = 199.3\nisink1_na = 150.7\nisink2_na = 150.7\nidd_na = 382.4\ncopy_error_pct = 6.77\nworst_output = 1\nworst_v = 1.1\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    (GOOD.replace("copy_error_pct = 6.77\n", ""), "printed no copy_error_pct"),
+    (GOOD.replace("6.77", "nan"), "unreadable figure"),
+    (GOOD.replace("6.77", "6.77 %"), "unreadable figure"),
+    (GOOD + "worst_v = ***\n", "unreadable figure"),
+    (GOOD.replace("worst_output = 1", "worst_output = 4"), "worst_output"),
+    ("", "no figures"),
+])
+def test_garbled_output_fails(text, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.read_figures(text, bench.FIGURES["mirror"])
+
+
+def test_good_output_reads():
+    figures = bench.read_figures(GOOD, bench.FIGURES["mirror"])
+    assert figures["copy_error_pct"] == 6.77 and figures["worst_output"] == 1
+
+
+def test_deck_keeps_the_given_cell(netlists):
+    _, decks = netlists
+    deck, cells = bench.compose("mirror", CORNER, CASES / "tail_worst.spice", decks)
+    assert ".subckt ota_mirrors" not in deck
+    assert "rtail itail vss 200meg" in cells
+    assert ".lib " in deck and ".temp 27" in deck and ".param vdd=1.2" in deck
