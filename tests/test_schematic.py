@@ -137,8 +137,15 @@ def test_missing_symbol_fails(tmp_path):
 def test_bench_check(tmp_path):
     print("netlisting the mirror bench")
     text = netlist.xschem(netlist.design.ROOT / "xschem" / "benches" / "mirror.sch", tmp_path, "mirror.spice").read_text()
-    cell = design.load()
-    netlist.check_bench(text, cell)
-    for broken in (text.replace("{vdd}", "1.2"), text.replace(".control", "* control"), ".lib models tt\n" + text):
+    netlist.check_bench(text)
+    broken = {
+        "supply": text.replace("{vdd}", "1.2"),
+        "control": text.replace(".control", "* control"),
+        "models": ".lib models tt\n" + text,
+        "instance": text.replace("x1 vdd", "* x1 vdd"),
+        "subcircuit": text.replace(".subckt ota_mirrors", "* .subckt ota_mirrors"),
+    }
+    for name, deck in broken.items():
+        print(f"checking a bench with its {name} broken")
         with pytest.raises(netlist.NetlistError):
-            netlist.check_bench(broken, cell)
+            netlist.check_bench(deck)

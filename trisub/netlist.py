@@ -93,12 +93,13 @@ def check_cell(text, cell):
         raise NetlistError(f"the netlist of {cell.name} has instances that the design does not: {extra}")
 
 
-def check_bench(text, cell):
-    """Refuse a bench netlist that does not hold the cell and its control script."""
-    if not re.search(rf"(?mi)^x\S*\s.*\s{cell.name}\s*$", text):
-        raise NetlistError(f"the bench instantiates no {cell.name}")
-    if not re.search(rf"(?m)^\.subckt\s+{cell.name}\s", text):
-        raise NetlistError(f"the bench holds no .subckt {cell.name}")
+def check_bench(text):
+    """Refuse a bench netlist that does not hold a cell of ours, its supply parameter and its control script."""
+    cells = re.findall(r"(?m)^\.subckt\s+(\S+)", text)
+    if not cells:
+        raise NetlistError("the bench holds no .subckt of a cell")
+    if not any(re.search(rf"(?mi)^x\S*\s.*\s{re.escape(name)}\s*$", text) for name in cells):
+        raise NetlistError(f"the bench instantiates none of {', '.join(cells)}")
     if "{vdd}" not in text:
         raise NetlistError("the bench does not take its supply from {vdd}")
     if not re.search(r"(?m)^\.control\s*$", text) or not re.search(r"(?m)^\.endc\s*$", text):
@@ -120,9 +121,11 @@ def main(argv):
         path = xschem(design.ROOT / "xschem" / f"{cell.name}.sch", CELLS, f"{cell.name}.spice")
         check_cell(path.read_text(), cell)
         progress(f"wrote {path.relative_to(design.ROOT)} with {len(cell.devices)} devices")
+        if not benches():
+            raise NetlistError("xschem/benches holds no bench schematic")
         for bench in benches():
             path = xschem(bench, BENCHES, f"{bench.stem}.spice")
-            check_bench(path.read_text(), cell)
+            check_bench(path.read_text())
             progress(f"wrote {path.relative_to(design.ROOT)}")
     except (NetlistError, design.DesignError) as error:
         print(f"error: {error}")
