@@ -2,12 +2,11 @@
 
 import argparse
 import re
-import subprocess
 from pathlib import Path
 
 import numpy
 
-from trisub import spice
+from trisub import bench, spice
 from trisub.design import ROOT, load
 
 NETLIST = ROOT / "build" / "netlist" / "ota_mirrors.spice"
@@ -17,19 +16,6 @@ BOLTZMANN_VOLTS = 8.617333e-5
 
 # Tail variants tried for the copy-error row: the design, a cascoded copy, a longer copy
 TAIL_VARIANTS = ("plain", "cascoded", "long")
-
-
-def cell_text(path=NETLIST):
-    """The cell netlist with the top .subckt lines that xschem writes as comments restored."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing; run make netlist")
-    text = path.read_text()
-    text = re.sub(r"(?m)^\*\*\.subckt ", ".subckt ", text)
-    text = re.sub(r"(?m)^\*\*\.ends", ".ends", text)
-    if not re.search(r"(?im)^\.subckt ota_mirrors\b", text):
-        raise ValueError(f"{path} defines no subcircuit ota_mirrors")
-    return text
 
 
 def thermal_voltage(temp):
@@ -94,7 +80,7 @@ wrdata sink.txt i(vs1)
 def sweep(vdd=1.2, temp=27, tail_variant="plain", folder=FOLDER, netlist=NETLIST):
     """Run one sweep and return its figures and curves."""
     folder = Path(folder) / f"{tail_variant}_{temp}_{vdd}"
-    text = spice.run(deck(cell_text(netlist), vdd, temp, tail_variant), folder, "sweep")
+    text = spice.run(deck(bench.cell_netlist(netlist), vdd, temp, tail_variant), folder, "sweep")
     figures = spice.figures(text)
     missing = {"idd_na", "itail_na", "isink1_na", "vbn_v", "vcn_v", "vcp_v", "vsw_v", "swt_v"} - set(figures)
     if missing:
@@ -167,7 +153,7 @@ echo vsw_v = $&level
 
 def switch_spread(samples=40, vdd=1.08, copy_fingers=None, netlist=NETLIST, folder=FOLDER):
     """The copy's drop and V_SW over mismatch samples with fixed seeds."""
-    cell = cell_text(netlist)
+    cell = bench.cell_netlist(netlist)
     drops, levels = [], []
     for seed in range(1, samples + 1):
         text = spice.run(switch_deck(cell, vdd, seed, copy_fingers), Path(folder) / f"switch_{copy_fingers or 'design'}", f"seed{seed}")
