@@ -38,10 +38,10 @@ def test_every_device_has_its_size():
         print(f"checking {device.name}")
         symbol, attributes = placed[device.name]
         assert symbol == f"sky130_fd_pr/{device.unit.model}.sym"
-        assert float(attributes["W"]) == pytest.approx(device.unit.w * device.fingers)
+        assert float(attributes["W"]) == pytest.approx(device.unit.w)
         assert float(attributes["L"]) == pytest.approx(device.unit.l)
-        assert int(attributes["nf"]) == device.fingers
-        assert attributes["mult"] == "1"
+        assert attributes["nf"] == "1"
+        assert int(attributes["mult"]) == device.fingers
     devices = {name for name, (symbol, _) in placed.items() if symbol.startswith("sky130_fd_pr/")}
     assert devices == {device.name for device in cell.devices}
 
@@ -56,8 +56,8 @@ def test_ports_in_design_order():
 def test_small_table(tmp_path):
     text = schematic.write(design.load(TABLES / "pair.toml"), "pair.toml")
     placed = instances(text)
-    assert placed["MOUT"][1]["W"] == "6" and placed["MOUT"][1]["nf"] == "6" and placed["MOUT"][1]["L"] == "8"
-    assert placed["MLOAD"][1]["W"] == "15" and placed["MLOAD"][1]["nf"] == "3" and placed["MLOAD"][1]["L"] == "2"
+    assert placed["MOUT"][1]["W"] == "1" and placed["MOUT"][1]["mult"] == "6" and placed["MOUT"][1]["L"] == "8"
+    assert placed["MLOAD"][1]["W"] == "5" and placed["MLOAD"][1]["mult"] == "3" and placed["MLOAD"][1]["L"] == "2"
 
     # Netlist it and read it back with the netlist check
     path = tmp_path / "pair.sch"
@@ -103,8 +103,8 @@ def test_netlist_without_a_device_fails(cell_netlist):
         netlist.check_cell(text, design.load())
 
 
-def test_netlist_with_a_wrong_width_fails(cell_netlist):
-    text = re.sub(r"(?m)^(XMTP .*) W=16 ", r"\1 W=12 ", cell_netlist)
+def test_netlist_with_a_wrong_finger_count_fails(cell_netlist):
+    text = cell_netlist.replace(" m=16", " m=12")
     assert text != cell_netlist
     with pytest.raises(netlist.NetlistError, match="XMTP"):
         netlist.check_cell(text, design.load())

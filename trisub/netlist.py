@@ -85,7 +85,7 @@ def check_cell(text, cell):
         expected = [*device.nets, f"sky130_fd_pr__{device.unit.model}"]
         if line.split()[1:6] != expected:
             raise NetlistError(f"X{device.name} reads {' '.join(line.split()[1:6])}, not {' '.join(expected)}")
-        for key, value in (("W", device.width), ("L", device.unit.l), ("nf", device.fingers)):
+        for key, value in (("W", device.unit.w), ("L", device.unit.l), ("nf", 1), ("m", device.fingers)):
             if not re.search(rf"\b{key}={value:g}(\s|$)", line):
                 raise NetlistError(f"X{device.name} does not have {key}={value:g}")
     if len(instances) != len(cell.devices):

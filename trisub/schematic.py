@@ -134,7 +134,7 @@ def write(cell, source="design/ota_mirrors.toml"):
         "E {}",
         f"T {{Written by trisub schematic from {source}. Change the sizes there and run trisub schematic again.}}"
         f" {-2 * COLUMN} -200 0 0 0.5 0.5 {{}}",
-        f"T {{{cell.name}: W = fingers x unit width, nf = fingers, mult = 1}} {-2 * COLUMN} -160 0 0 0.4 0.4 {{}}",
+        f"T {{{cell.name}: W = unit finger width, nf = 1, mult = fingers}} {-2 * COLUMN} -160 0 0 0.4 0.4 {{}}",
     ]
 
     # Place the ports in the design's order
@@ -147,7 +147,7 @@ def write(cell, source="design/ota_mirrors.toml"):
     for device, x, y in placed:
         lines.append(
             f"C {{sky130_fd_pr/{device.unit.model}.sym}} {x} {y} 0 0 {{name={device.name}\n"
-            f"W={number(device.width)}\nL={number(device.unit.l)}\nnf={device.fingers}\nmult=1\n"
+            f"W={number(device.unit.w)}\nL={number(device.unit.l)}\nnf=1\nmult={device.fingers}\n"
             f"model={device.unit.model}\nspiceprefix=X\n}}"
         )
         for pin, net in zip("DGSB", device.nets):

@@ -125,10 +125,57 @@ def report(vdd=1.2, temp=27):
     return "\n".join(lines)
 
 
+def cascode_deck(cell, vdd, temp):
+    """The bias voltages loaded by stand-ins for the core's cascodes at their least and greatest currents."""
+    return f"""* cascode stand-ins
+{spice.header('tt', temp)}
+{cell}
+vdd vdd 0 {vdd}
+iref ibias 0 50n
+vtail itail 0 {vdd / 2 + 0.25}
+vs1 isink1 0 {5 * thermal_voltage(temp)}
+vs2 isink2 0 {5 * thermal_voltage(temp)}
+xdut vdd 0 ibias itail isink1 isink2 vbn vcn vcp vsw ota_mirrors
+xm5high vdd vcn sink_high 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=8
+isink_high sink_high 0 150n
+xm5low vdd vcn sink_low 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=8
+isink_low sink_low 0 50n
+xm8high 0 vcp top_high vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=8
+itop_high vdd top_high 250n
+xm8low 0 vcp top_low vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=8
+itop_low vdd top_low 50n
+.control
+op
+let sink_high = v(sink_high)
+let sink_low = v(sink_low)
+let top_high = v(vdd) - v(top_high)
+let top_low = v(vdd) - v(top_low)
+echo sink_at_150na_v = $&sink_high
+echo sink_at_50na_v = $&sink_low
+echo m8_vsd_at_250na_v = $&top_high
+echo m8_vsd_at_50na_v = $&top_low
+.endc
+.end
+"""
+
+
+def cascode_report(vdd=1.2, temp=27, netlist=NETLIST, folder=FOLDER):
+    text = spice.run(cascode_deck(bench.cell_netlist(netlist), vdd, temp), Path(folder) / "cascodes", "cascodes")
+    figures = spice.figures(text)
+    names = ("sink_at_150na_v", "sink_at_50na_v", "m8_vsd_at_250na_v", "m8_vsd_at_50na_v")
+    if missing := [name for name in names if name not in figures]:
+        raise spice.SpiceError(f"the cascode run printed no {', '.join(missing)}")
+    ut = thermal_voltage(temp)
+    lines = [f"[cascode stand-ins: M5 and M8C as eight 1/2 fingers each, tt, {temp} C, VDD {vdd} V]"]
+    lines += [f"{name} = {figures[name]:.4f} ({figures[name] / ut:.2f} U_T)" for name in names]
+    return "\n".join(lines)
+
+
 def switch_deck(cell, vdd, seed, copy_fingers):
     """The V_SW branch at nominal outputs, one mismatch sample."""
     if copy_fingers:
-        cell, count = re.subn(r"(?im)^(xMB8 .* W=)\d+ nf=\d+", rf"\g<1>{copy_fingers} nf={copy_fingers}", cell)
+        cell = cell.replace("\n+", " ")
+        cell, count = re.subn(r"(?im)^(xMB8 .*\bmult=)\d+( m=)\d+", rf"\g<1>{copy_fingers}\g<2>{copy_fingers}", cell)
         if count != 1:
             raise ValueError("the netlist has no device MB8 to resize")
     return f"""* switch bias mismatch sample
@@ -182,7 +229,7 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=40, help="mismatch samples of the V_SW branch")
     parser.add_argument("--write", action="store_true", help=f"write {REPORT.relative_to(ROOT)}")
     args = parser.parse_args(argv)
-    text = report(args.vdd, args.temp) + "\n" + switch_report(args.samples)
+    text = "\n".join([report(args.vdd, args.temp), cascode_report(args.vdd, args.temp), "", switch_report(args.samples)])
     print(text)
     if args.write:
         REPORT.write_text(text + "\n")

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Written by trisub schematic from design/ota_mirrors.toml. Change the sizes there and run trisub schematic again.} -880 -200 0 0 0.5 0.5 {}
-T {ota_mirrors: W = fingers x unit width, nf = fingers, mult = 1} -880 -160 0 0 0.4 0.4 {}
+T {ota_mirrors: W = unit finger width, nf = 1, mult = fingers} -880 -160 0 0 0.4 0.4 {}
 C {iopin.sym} -440 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -440 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -440 80 0 0 {name=p3 lab=ibias}
@@ -17,10 +17,10 @@ C {opin.sym} -440 280 0 0 {name=p8 lab=vcn}
 C {opin.sym} -440 320 0 0 {name=p9 lab=vcp}
 C {opin.sym} -440 360 0 0 {name=p10 lab=vsw}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MB1
-W=4
+W=1
 L=8
-nf=4
-mult=1
+nf=1
+mult=4
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -33,10 +33,10 @@ C {lab_pin.sym} 180 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 N 20 0 180 0 {lab=vdd}
 C {lab_pin.sym} 180 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 0 0 0 {name=MTP
-W=16
+W=1
 L=8
-nf=16
-mult=1
+nf=1
+mult=16
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -49,10 +49,10 @@ C {lab_pin.sym} 620 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
 N 460 0 620 0 {lab=vdd}
 C {lab_pin.sym} 620 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 0 0 0 {name=MB2
-W=4
+W=1
 L=8
-nf=4
-mult=1
+nf=1
+mult=4
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -65,10 +65,10 @@ C {lab_pin.sym} 1060 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
 N 900 0 1060 0 {lab=vdd}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 1120 0 0 {name=MB3
-W=4
+W=1
 L=8
-nf=4
-mult=1
+nf=1
+mult=4
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -81,10 +81,10 @@ C {lab_pin.sym} 1060 1150 0 1 {name=l15 sig_type=std_logic lab=vss}
 N 900 1120 1060 1120 {lab=vss}
 C {lab_pin.sym} 1060 1120 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 960 0 0 {name=MB3C
-W=8
+W=1
 L=2
-nf=8
-mult=1
+nf=1
+mult=8
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -97,10 +97,10 @@ C {lab_pin.sym} 1060 990 0 1 {name=l19 sig_type=std_logic lab=nbd}
 N 900 960 1060 960 {lab=vss}
 C {lab_pin.sym} 1060 960 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 0 0 0 {name=MB4
-W=2
+W=1
 L=8
-nf=2
-mult=1
+nf=1
+mult=2
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -193,10 +193,10 @@ C {lab_pin.sym} 1500 510 0 1 {name=l43 sig_type=std_logic lab=ncn1}
 N 1340 480 1500 480 {lab=vss}
 C {lab_pin.sym} 1500 480 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 0 0 0 {name=MB8
-W=4
+W=1
 L=8
-nf=4
-mult=1
+nf=1
+mult=4
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -225,10 +225,10 @@ C {lab_pin.sym} 1940 130 0 1 {name=l51 sig_type=std_logic lab=swt}
 N 1780 160 1940 160 {lab=vdd}
 C {lab_pin.sym} 1940 160 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 1120 0 0 {name=MB9
-W=2
+W=1
 L=8
-nf=2
-mult=1
+nf=1
+mult=2
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -241,10 +241,10 @@ C {lab_pin.sym} 1940 1150 0 1 {name=l55 sig_type=std_logic lab=vss}
 N 1780 1120 1940 1120 {lab=vss}
 C {lab_pin.sym} 1940 1120 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 1120 0 0 {name=M3
-W=12
+W=1
 L=8
-nf=12
-mult=1
+nf=1
+mult=12
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -257,10 +257,10 @@ C {lab_pin.sym} 2380 1150 0 1 {name=l59 sig_type=std_logic lab=vss}
 N 2220 1120 2380 1120 {lab=vss}
 C {lab_pin.sym} 2380 1120 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2640 1120 0 0 {name=M4
-W=12
+W=1
 L=8
-nf=12
-mult=1
+nf=1
+mult=12
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -321,10 +321,10 @@ C {lab_pin.sym} 3260 290 0 1 {name=l75 sig_type=std_logic lab=ncp1}
 N 3100 320 3260 320 {lab=vdd}
 C {lab_pin.sym} 3260 320 0 1 {name=l76 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3080 1120 0 0 {name=MB6
-W=2
+W=1
 L=8
-nf=2
-mult=1
+nf=1
+mult=2
 model=nfet_01v8_lvt
 spiceprefix=X
 }
