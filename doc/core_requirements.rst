@@ -29,6 +29,9 @@ Interface to the mirror network
    * - vsw
      - Gate of MSW. V_SW sits one input-pair V_SG and about 35 mV under vdd, so MSW must be about eight times as wide as one side of the PMOS pair (in the pair's own finger) to take the tail at a common mode about 70 mV lower than V_SW, while MTP keeps 0.1 V.
      - gm_cm and thd benches
+   * - vsw (replica)
+     - The PMOS input pair takes the finger of MSR (pfet_01v8_lvt, W = 5 um, L = 2 um), four fingers a side, so that MSR at 25 nA has the pair's current density at 200 nA and V_SW tracks the pair's V_SG. Another pair size moves V_SW by n U_T times the log of the density ratio.
+     - gm_cm bench
    * - vbn
      - Gate of M10 through R_QFG, with M10 six times the V_BN diode MB3 in the same unit finger (nfet_01v8_lvt, W = 1 um, L = 8 um) for 300 nA.
      - op bench

@@ -38,7 +38,7 @@ First review
    * - R5
      - At the ss -40 C crossing neither 40/1 input pair conducts over a band of common mode, and a fixed V_SW leaves a window of 0.46 V to 0.57 V at sf and 1.08 V.
      - Serious
-     - V_SW comes from a PMOS replica of the input pair. The replica is built in ``ota_mirrors`` (device MSR, one 5/1 finger at the pair's current density).
+     - V_SW comes from a PMOS replica of the input pair. The replica is built in ``ota_mirrors`` (device MSR, one 5/2 finger at the current density of the pair).
      - Partly. The replica's level is in the mirror sweep (``doc/mirrors_sweep.txt``). The gm_cm check at sf, ff -40 C and ss -40 C comes with the core.
    * - B1
      - Rebuilding and simulating every fault takes the CI run to about 71 minutes.

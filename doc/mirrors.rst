@@ -1,0 +1,233 @@
+Mirror network
+==============
+
+The cell ``ota_mirrors`` holds every current source of the OTA. A 50 nA reference, sunk from the pin ``ibias`` by the user, flows from vdd through the PMOS diode MB1. PMOS copies of MB1 feed the tail of the PMOS input pair and the bias branches, and the NMOS diode MB3 feeds the two sinks of the folded cascode. The core takes these currents and the bias voltages V_BN, V_CN, V_CP and V_SW as pins.
+
+The sizes live in ``design/ota_mirrors.toml``. ``trisub schematic`` writes the xschem schematic from that file, and ``trisub layout`` draws the layout from the same file, so both show the same unit fingers.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Nominal
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 V to 1.32 V
+     - supply and substrate
+   * - ibias
+     - input
+     - 50 nA sunk
+     - reference, about 0.46 V below vdd at tt
+   * - itail
+     - output
+     - 200 nA sourced
+     - tail of the PMOS input pair (MTP)
+   * - isink1, isink2
+     - output
+     - 150 nA sunk each
+     - sinks of the folded cascode (M3, M4)
+   * - vbn
+     - output
+     - 0.41 V at tt
+     - gate of the sinks, and of M10 through R_QFG
+   * - vcn
+     - output
+     - 0.51 V at tt
+     - gate of the NMOS cascodes M5 and M6
+   * - vcp
+     - output
+     - 0.62 V at tt, 1.2 V
+     - gate of the PMOS cascodes M7C and M8C
+   * - vsw
+     - output
+     - 0.81 V at tt, 1.2 V
+     - gate of the current switch MSW
+
+Devices
+-------
+
+Every transistor is a number of identical unit fingers. Mirror devices take a long unit (L = 8 um) so that channel-length modulation stays small, and the devices that must copy a core device's V_GS take that device's finger. The schematic writes each device as one finger with m set to the finger count. Written with nf instead, a device takes another model bin at the process corners than the single fingers of the layout, by up to 17 % (``doc/probes/finger_corners.txt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit
+     - Device
+     - W x L of one finger
+     - Used for
+   * - pu
+     - pfet_01v8_lvt
+     - 1 um x 8 um
+     - PMOS mirrors, the triode part of the V_CP generator
+   * - nu
+     - nfet_01v8_lvt
+     - 1 um x 8 um
+     - NMOS mirrors, the triode part of the V_CN generator
+   * - pc
+     - pfet_01v8_lvt
+     - 1 um x 2 um
+     - V_CP diode, the finger of the PMOS cascodes
+   * - nc
+     - nfet_01v8_lvt
+     - 1 um x 2 um
+     - V_CN diode and the V_BN cascode, the finger of the NMOS cascodes
+   * - pr
+     - pfet_01v8_lvt
+     - 5 um x 2 um
+     - V_SW replica, the finger of the PMOS input pair
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Unit x fingers
+     - Current
+     - Role
+   * - MB1
+     - pu x 4
+     - 50 nA
+     - reference diode
+   * - MTP
+     - pu x 16
+     - 200 nA
+     - PMOS tail
+   * - MB2
+     - pu x 4
+     - 50 nA
+     - feeds the V_BN branch
+   * - MB3, MB3C
+     - nu x 4, nc x 8
+     - 50 nA
+     - V_BN diode and its cascode (gate at V_CN)
+   * - M3, M4
+     - nu x 12 each
+     - 150 nA each
+     - folded-cascode sinks
+   * - MB4
+     - pu x 2
+     - 25 nA
+     - feeds the V_CN generator
+   * - MB5, MB5T1 to MB5T4
+     - nc x 1, nu x 1 each in series
+     - 25 nA
+     - V_CN generator (self-cascode)
+   * - MB6
+     - nu x 2
+     - 25 nA
+     - sinks the V_CP generator
+   * - MB7, MB7T1, MB7T2
+     - pc x 1, pu x 1 each in series
+     - 25 nA
+     - V_CP generator (self-cascode)
+   * - MB8
+     - pu x 4
+     - 25 nA (50 nA in saturation)
+     - copy of MB1 above the V_SW replica, in triode
+   * - MSR
+     - pr x 1
+     - 25 nA
+     - V_SW replica of the PMOS input pair
+   * - MB9
+     - nu x 2
+     - 25 nA
+     - sinks the V_SW replica
+
+Hand calculation
+----------------
+
+**Copy ratios.** MB1 carries 12.5 nA in each of its four fingers, and every PMOS copy is a number of the same fingers, so MTP's 16 fingers give 200 nA and MB2's four give 50 nA. MB3 carries those 50 nA in four fingers of the NMOS unit, and the twelve fingers of M3 and M4 give 150 nA each. The bias branches draw 50 nA (V_BN) and 25 nA each (V_CN, V_CP, V_SW), 125 nA in all. With the reference and the tail the network draws 375 nA from vdd.
+
+**Inversion level.** With n of about 1.3 and U_T of 25.9 mV, a square of pfet_01v8_lvt has a specific current 2 n mu C_ox U_T^2 of about 150 nA (mu C_ox of about 85 uA/V^2), so a pu finger (W/L = 1/8) at 12.5 nA works at an inversion coefficient of about 0.7, in moderate inversion. nfet_01v8_lvt has about 3.5 times the mobility, so an nu finger at 12.5 nA sits at about 0.2, in weak inversion. A weak-inversion copy holds its current within 2 % once V_DS exceeds 4 U_T (0.10 V at 27 C, 0.12 V at 85 C), and moderate inversion needs more.
+
+**V_CN.** MB5 (W/L = 1/2) sits on four nu fingers in series (1/32) with the gates tied. In weak inversion the lower stack works in triode and its drop is U_T ln(1 + S_MB5/S_MB5T) = U_T ln 17 = 2.8 U_T, which tracks temperature as the sinks' saturation voltage does. The cascode M5 in the core (assumed eight nc fingers) then places each sink at V_CN - V_GS5, between 0.114 V and 0.148 V (4.4 U_T to 5.7 U_T) at tt as its current moves from 150 nA to 50 nA. The compliance range of the sinks is taken as 4 U_T to 6.5 U_T.
+
+**V_BN cascode.** MB3C holds MB3's drain at the sinks' voltage, so the copy error of M3 and M4 comes only from the difference in V_DS across their range. Eight nc fingers at 50 nA put MB3's drain at 0.139 V (5.4 U_T) at tt, inside the sinks' range.
+
+**V_CP.** MB7 (1/2) under two pu fingers in series (1/16) drops U_T ln 9 = 2.2 U_T in the triode pair, so with M8C taken as eight pc fingers, M8 keeps 0.139 V to 0.209 V (5.4 U_T to 8.1 U_T) between source and drain at tt as its current moves from 250 nA to 50 nA.
+
+**V_SW.** MB8 is four fingers of the reference unit and could carry 50 nA, but MB9 lets it carry only 25 nA, so it works in triode with a drop of U_T ln 2 = 18 mV in weak inversion (35 mV in the sweep, in moderate inversion). Its drop changes little with mismatch, because the current ratio sits far from one. The replica MSR is one finger of the input pair's unit at 25 nA, the pair's own current density at 200 nA over eight fingers, so V_SW lies one pair V_SG and the copy's drop below vdd.
+
+Compliance ranges
+-----------------
+
+The core presents these voltages to the current outputs over common mode and the 15 corners. The mirror bench sweeps each output over its range at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Range
+     - Nominal
+     - Origin
+   * - itail
+     - 0.1 V to VDD - 0.1 V
+     - VDD/2 + 0.25 V
+     - With the common mode at 0 V the tail sits one pair V_SG above ground (0.116 V at fs in the input headroom probe). At the top the switch takes the tail while MTP keeps 0.1 V.
+   * - isink1, isink2
+     - 4 U_T to 6.5 U_T
+     - 5 U_T
+     - V_CN less the cascode's V_GS as its current moves from 50 nA to 150 nA (V_CN above)
+
+Results at tt
+-------------
+
+These figures come from ``trisub sweep --write`` on the xschem netlist (tt, 27 C, 1.2 V), whose output is ``doc/mirrors_sweep.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - supply current of the network, outputs at nominal
+     - 382.4 nA
+   * - itail at nominal
+     - 199.3 nA
+   * - isink1 at nominal
+     - 150.7 nA
+   * - V(ibias), V_BN, V_CN, V_CP, V_SW
+     - 0.744 V, 0.407 V, 0.509 V, 0.622 V, 0.809 V
+   * - largest sink error over 4 U_T to 6.5 U_T
+     - 1.86 % at 6.5 U_T
+   * - largest tail error over 0.1 V to VDD - 0.1 V
+     - 6.77 % at VDD - 0.1 V
+   * - largest tail error over 0.1 V to VDD - 0.2 V
+     - 1.64 %
+
+The sinks meet the 2 % copy row at tt. The tail misses it only over the last 0.1 V, where MTP has between 0.1 V and 0.2 V across it and its moderate inversion costs current.
+
+Tail copy attempts
+------------------
+
+The plain copy cannot hold 2 % down to 0.1 V across MTP. Even in deep weak inversion a copy at V_SD = 0.1 V loses e^(-V_SD/U_T) of its current, 3.8 % at 85 C, so the row is out of reach while the tail must work within 0.1 V of vdd. Three tail copies were tried in the same sweep:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Tail error to VDD - 0.1 V
+     - to VDD - 0.2 V
+     - to VDD - 0.3 V
+   * - plain copy, pu fingers (the design)
+     - 6.77 %
+     - 1.64 %
+     - 1.64 %
+   * - cascoded copy (16 pc fingers, gate 0.15 V under V(ibias))
+     - 8.23 %
+     - 1.96 %
+     - 1.48 %
+   * - plain copy with every pu device at L = 20 um
+     - 11.89 %
+     - 1.74 %
+     - 1.06 %
+
+The cascode eats the headroom that the switch needs and does worse at the top of the range, and the longer copy moves deeper into moderate inversion. The plain copy is kept, and the mirror_copy row stands as unmet with its figure at each corner.
+
+V_SW over mismatch
+------------------
+
+``trisub sweep`` also runs the V_SW branch over 40 mismatch samples at tt and 1.08 V (seeds 1 to 40). With MB8 at twice its sink, the copy's drop lies between 30.4 mV and 39.9 mV and V_SW between 0.718 V and 0.745 V. With MB8 equal to its sink, as a saturated copy would be, the drop spreads from 175 mV to 596 mV and V_SW falls as low as 0.052 V, which would hand the whole tail to the NMOS pair at every common mode.
