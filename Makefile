@@ -5,7 +5,7 @@ VENV := .venv
 TRISUB := $(VENV)/bin/trisub
 CONFIG := signoff/ota.toml
 
-.PHONY: all venv schematic netlist layout check-layout signoff sweep test clean
+.PHONY: all venv tables size schematic netlist layout check-layout signoff characterise datasheet sweep test clean
 
 all: netlist layout check-layout
 
@@ -32,6 +32,10 @@ check-layout: layout
 
 signoff: netlist layout check-layout
 	signoff run $(CONFIG)
+
+# Parts that later issues bring
+tables size characterise datasheet:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 sweep: $(TRISUB)
 	$(TRISUB) sweep
