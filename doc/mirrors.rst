@@ -231,3 +231,12 @@ V_SW over mismatch
 ------------------
 
 ``trisub sweep`` also runs the V_SW branch over 40 mismatch samples at tt and 1.08 V (seeds 1 to 40). With MB8 at twice its sink, the copy's drop lies between 30.4 mV and 39.9 mV and V_SW between 0.718 V and 0.745 V. With MB8 equal to its sink, as a saturated copy would be, the drop spreads from 175 mV to 596 mV and V_SW falls as low as 0.052 V, which would hand the whole tail to the NMOS pair at every common mode.
+
+Layout
+------
+
+``trisub layout`` paints Magic's sky130 layers row by row, as the ``[[array]]`` entries of the design table say, and Magic writes the GDS. The top cell ``ota_mirrors`` holds one cell ``row_<array>`` for each row, a channel of vertical metal1 wires on the left that joins the rows' nets, the supply spines on the right, the n-well over the PMOS rows and the port labels on metal1. Each row cell holds one instance a finger, left to right as the pattern says: ``fing_<device>`` for a device's finger and ``dummy_<unit>`` for a dummy. A finger cell is one gate with half of the source and drain on each side, so its bounding box is centred on the gate, and ``trisub check-layout`` takes each device's centroid from those boxes.
+
+Each row has, from the bottom: a tap strip to the row's supply with a metal1 rail, the dummies' gate contacts, the diffusion strips, the gate contacts and local-interconnect gate buses, and one metal2 track a net, which the metal1 straps of sources, drains and gates reach through via1. Two like fingers share a drain and neighbouring pairs share a source. Series devices (MB5 with MB5T1 to MB5T4, and MB7 with MB7T1 and MB7T2) are single strips whose inner nodes stay on the diffusion. Every dummy is tied to its row's supply, so LVS drops it as a shorted device. The NMOS rows lie below the PMOS rows, and short rows of one kind share a band side by side.
+
+The cell is 255.75 um by 25.12 um (6423 um^2) with 93 fingers. The two common-centroid rows (``tail`` and ``sinks``) have their device centroids within 0 nm of each other in the layout check.

@@ -1,4 +1,4 @@
-"""Layout generator: the Magic script it writes from the design table, and the GDS where Magic is at hand"""
+"""Layout generator tests"""
 
 import os
 import re

@@ -1,21 +1,4 @@
-"""Layout of the mirror network: a Magic script drawn from the design table, and the GDS that Magic writes from it
-
-The cell is drawn by painting Magic's sky130 layers, row by row, as the [[array]] entries of the design table say.
-
-Hierarchy (the layout check relies on it):
-- ota_mirrors holds one instance of row_<array> for each row, the left channel of vertical metal1 wires that join
-  the rows' nets, the supply spines on the right, the n-well over the PMOS rows and the port labels.
-- row_<array> holds one instance a finger, left to right as the pattern says: fing_<device> for a device's finger
-  and dummy_<unit> for a dummy, then the row's contacts, local interconnect, metal1 straps, metal2 tracks and tap.
-- A finger cell is one gate with half of the source/drain diffusion on each side and the poly end caps, so that
-  its bounding box is centred on the gate.
-
-Each row, bottom to top: a tap strip to the row's supply with a metal1 rail; the dummies' gate contacts; the
-diffusion strips; the gate contacts and local-interconnect gate buses; metal2 tracks, one a net, that the metal1
-straps of the sources, drains and gates reach through via1. Sources on the supply reach the tap through local
-interconnect. The rows lie in bands, NMOS below and PMOS above; short rows of one kind share a band side by side,
-their rails joined, the right row's tracks above the left row's and passing over it to the channel.
-"""
+"""Mirror network layout"""
 
 import argparse
 import dataclasses
