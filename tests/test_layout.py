@@ -138,7 +138,7 @@ def test_every_row_is_tapped(drawn):
     ('pattern = "-21D-R-"', 'pattern = "-21DR--"', "unlike width"),
     ('model = "pfet_01v8_lvt"\nw = 5', 'model = "pfet_g5v0d10v5"\nw = 5', "no layout for the model"),
     ('ports = ["vdd", "vss", "ibias"', 'ports = ["vdd", "vss", "vnone", "ibias"', "connects to no device"),
-    ('w = 5\nl = 1', 'w = 5\nl = 0.35', "L from"),
+    ('w = 5\nl = 2', 'w = 5\nl = 0.35', "L from"),
 ])
 def test_a_bad_table_is_refused(tmp_path, old, new, complaint):
     with pytest.raises(design.DesignError, match=complaint):
