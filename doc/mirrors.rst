@@ -184,7 +184,7 @@ These figures come from ``trisub sweep --write`` on the xschem netlist (tt, 27 C
    * - Quantity
      - Value
    * - supply current of the network, outputs at nominal
-     - 382.4 nA
+     - 382.2 nA
    * - itail at nominal
      - 199.3 nA
    * - isink1 at nominal
@@ -192,7 +192,7 @@ These figures come from ``trisub sweep --write`` on the xschem netlist (tt, 27 C
    * - V(ibias), V_BN, V_CN, V_CP, V_SW
      - 0.744 V, 0.407 V, 0.509 V, 0.622 V, 0.809 V
    * - largest sink error over 4 U_T to 6.5 U_T
-     - 1.86 % at 6.5 U_T
+     - 1.85 % at 6.5 U_T
    * - largest tail error over 0.1 V to VDD - 0.1 V
      - 6.77 % at VDD - 0.1 V
    * - largest tail error over 0.1 V to VDD - 0.2 V
@@ -223,14 +223,14 @@ The plain copy cannot hold 2 % down to 0.1 V across MTP. Even in deep weak inver
    * - plain copy with every pu device at L = 20 um
      - 11.89 %
      - 1.74 %
-     - 1.06 %
+     - 1.07 %
 
 The cascode eats the headroom that the switch needs and does worse at the top of the range, and the longer copy moves deeper into moderate inversion. The plain copy is kept, and the mirror_copy row stands as unmet with its figure at each corner.
 
 V_SW over mismatch
 ------------------
 
-``trisub sweep`` also runs the V_SW branch over 40 mismatch samples at tt and 1.08 V (seeds 1 to 40). With MB8 at twice its sink, the copy's drop lies between 30.4 mV and 39.9 mV and V_SW between 0.718 V and 0.745 V. With MB8 equal to its sink, as a saturated copy would be, the drop spreads from 175 mV to 596 mV and V_SW falls as low as 0.052 V, which would hand the whole tail to the NMOS pair at every common mode.
+``trisub sweep`` also runs the V_SW branch over 40 mismatch samples at tt and 1.08 V (seeds 1 to 40). With MB8 at twice its sink, the copy's drop lies between 30.1 mV and 39.5 mV and V_SW between 0.680 V and 0.705 V. With MB8 equal to its sink, as a saturated copy would be, the drop spreads from 159 mV to 562 mV and V_SW falls as low as 0.052 V, which would hand the whole tail to the NMOS pair at every common mode.
 
 Layout
 ------
