@@ -46,6 +46,11 @@ def test_stand_in(case, netlists, tmp_path):
     for name in ("itail_na", "isink1_na", "isink2_na", "idd_na"):
         assert figures[name] == pytest.approx(expected[name], rel=1e-5), name
 
+    # Hold each output's own figure to the overall worst
+    each = [figures["tail_error_pct"], figures["sink1_error_pct"], figures["sink2_error_pct"]]
+    assert each[expected["worst_output"] - 1] == pytest.approx(expected["copy_error_pct"], rel=1e-4)
+    assert max(each) == pytest.approx(figures["copy_error_pct"], rel=1e-9)
+
 
 def operating_point(cell, voltages, folder):
     """Currents of the three outputs and the supply with the outputs held at the given voltages."""
@@ -136,7 +141,7 @@ def test_garbled_run_fails(tmp_path):
         bench.run("mirror", CORNER, CASES / "tail_worst.spice", tmp_path, CASES / "garbled")
 
 
-GOOD = "itail_na = 199.3\nisink1_na = 150.7\nisink2_na = 150.7\nidd_na = 382.4\ncopy_error_pct = 6.77\nworst_output = 1\nworst_v = 1.1\n"
+GOOD = "itail_na = 199.3\nisink1_na = 150.7\nisink2_na = 150.7\nidd_na = 382.4\ntail_error_pct = 6.77\nsink1_error_pct = 1.87\nsink2_error_pct = 1.87\ncopy_error_pct = 6.77\nworst_output = 1\nworst_v = 1.1\n"
 
 
 @pytest.mark.parametrize("text, message", [

@@ -18,7 +18,8 @@ DEFAULT_CORNER = "tt27_1v20"
 
 # Figures that each bench must print
 FIGURES = {
-    "mirror": ("copy_error_pct", "worst_output", "worst_v", "itail_na", "isink1_na", "isink2_na", "idd_na"),
+    "mirror": ("copy_error_pct", "worst_output", "worst_v", "tail_error_pct", "sink1_error_pct", "sink2_error_pct",
+               "itail_na", "isink1_na", "isink2_na", "idd_na"),
 }
 
 

@@ -119,6 +119,9 @@ if $error3 gt $worst_error
   set worst_error = $error3
   set worst_v = $place3
 end
+echo tail_error_pct = $error1
+echo sink1_error_pct = $error2
+echo sink2_error_pct = $error3
 echo copy_error_pct = $worst_error
 echo worst_output = $worst
 echo worst_v = $worst_v
