@@ -200,6 +200,113 @@ These figures come from ``trisub sweep --write`` on the xschem netlist (tt, 27 C
 
 The sinks meet the 2 % copy row at tt. The tail misses it only over the last 0.1 V, where MTP has between 0.1 V and 0.2 V across it and its moderate inversion costs current.
 
+Sign-off results
+----------------
+
+``signoff run signoff/ota.toml`` runs the mirror bench on the extracted netlist at the 15 corners. The figures below come from the logs of that run in ``.ci/run`` on a clean clone of commit be08b6b. The sinks' two errors are equal at every corner, so one column serves for both. ``worst_output`` was the tail at every corner, at VDD - 0.1 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - itail (nA)
+     - isink1, isink2 (nA)
+     - supply (nA)
+     - tail error (%)
+     - sink error (%)
+   * - tt27_1v20
+     - 199.3
+     - 150.7
+     - 382.2
+     - 6.77
+     - 1.87
+   * - tt27_1v08
+     - 198.8
+     - 150.3
+     - 380.0
+     - 6.77
+     - 1.57
+   * - tt27_1v32
+     - 199.7
+     - 151.2
+     - 384.3
+     - 6.77
+     - 2.17
+   * - ss85_1v20
+     - 199.5
+     - 150.9
+     - 381.3
+     - 7.73
+     - 1.87
+   * - ss85_1v08
+     - 199.0
+     - 150.5
+     - 379.3
+     - 7.73
+     - 1.61
+   * - ss85_1v32
+     - 199.9
+     - 151.3
+     - 383.1
+     - 7.73
+     - 2.13
+   * - ffm40_1v20
+     - 198.9
+     - 149.9
+     - 383.3
+     - 5.95
+     - 1.81
+   * - ffm40_1v08
+     - 198.3
+     - 149.4
+     - 380.6
+     - 5.95
+     - 2.16
+   * - ffm40_1v32
+     - 199.4
+     - 150.5
+     - 385.9
+     - 5.95
+     - 1.94
+   * - sf27_1v20
+     - 198.4
+     - 150.2
+     - 379.5
+     - 6.50
+     - 1.54
+   * - sf27_1v08
+     - 197.9
+     - 149.8
+     - 377.2
+     - 6.50
+     - 1.56
+   * - sf27_1v32
+     - 198.9
+     - 150.7
+     - 381.6
+     - 6.50
+     - 1.86
+   * - fs27_1v20
+     - 200.3
+     - 151.4
+     - 385.3
+     - 7.24
+     - 2.30
+   * - fs27_1v08
+     - 199.8
+     - 150.9
+     - 383.1
+     - 7.24
+     - 2.02
+   * - fs27_1v32
+     - 200.7
+     - 151.8
+     - 387.4
+     - 7.24
+     - 2.57
+
+The copy row (mirror_copy, at most 2 %) is a stretch row and is missed at every corner, with 7.73 % at ss85_1v08 as its worst (the tail at 0.98 V). The sinks hold 2 % at nine of the 15 corners and reach 2.57 % at fs27_1v32, where the higher supply adds channel-length modulation in MB2 to the drain-induced barrier lowering of M3 and M4 over their range. Moving MB3's drain up with 12 or 16 fingers of MB3C trades the high-supply corners against ffm40_1v08 (2.65 % and 2.96 % there, ``trisub bench`` on the schematic), so the eight fingers were kept.
+
 Tail copy attempts
 ------------------
 
@@ -227,10 +334,36 @@ The plain copy cannot hold 2 % down to 0.1 V across MTP. Even in deep weak inver
 
 The cascode eats the headroom that the switch needs and does worse at the top of the range, and the longer copy moves deeper into moderate inversion. The plain copy is kept, and the mirror_copy row stands as unmet with its figure at each corner.
 
-V_SW over mismatch
-------------------
+Mismatch
+--------
 
-``trisub sweep`` also runs the V_SW branch over 40 mismatch samples at tt and 1.08 V (seeds 1 to 40). With MB8 at twice its sink, the copy's drop lies between 30.1 mV and 39.5 mV and V_SW between 0.680 V and 0.705 V. With MB8 equal to its sink, as a saturated copy would be, the drop spreads from 159 mV to 562 mV and V_SW falls as low as 0.052 V, which would hand the whole tail to the NMOS pair at every common mode.
+``trisub sweep`` also runs the cell over 40 mismatch samples at tt and 1.08 V (seeds 1 to 40), with the outputs at nominal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Mean
+     - Sigma
+   * - itail
+     - 199.96 nA
+     - 7.12 nA (3.6 %)
+   * - isink1
+     - 151.19 nA
+     - 7.37 nA (4.9 %)
+   * - isink2
+     - 150.63 nA
+     - 7.52 nA (5.0 %)
+   * - isink1 - isink2
+     - 0.55 nA
+     - 2.26 nA
+   * - drop across MB8
+     - 34.7 mV
+     - 2.4 mV
+
+Most of the sinks' spread comes from the reference chain MB1, MB2 and MB3, which moves both sinks together and sets only the bias. The difference between the sinks, 2.26 nA (1.5 %), is what the core sees as offset, and it belongs in the core's offset budget.
+
+With MB8 at twice its sink, V_SW lies between 0.680 V and 0.705 V over the samples. With MB8 equal to its sink, as a saturated copy would be, the drop across MB8 spreads from 159 mV to 562 mV and V_SW falls as low as 0.052 V, which would hand the whole tail to the NMOS pair at every common mode.
 
 Layout
 ------

@@ -171,54 +171,70 @@ def cascode_report(vdd=1.2, temp=27, netlist=NETLIST, folder=FOLDER):
     return "\n".join(lines)
 
 
-def switch_deck(cell, vdd, seed, copy_fingers):
-    """The V_SW branch at nominal outputs, one mismatch sample."""
+MISMATCH_FIGURES = ("copy_drop_v", "vsw_v", "itail_na", "isink1_na", "isink2_na")
+
+
+def mismatch_deck(cell, vdd, seed, copy_fingers):
+    """The outputs and the V_SW branch at nominal, one mismatch sample."""
     if copy_fingers:
         cell = cell.replace("\n+", " ")
         cell, count = re.subn(r"(?im)^(xMB8 .*\bmult=)\d+( m=)\d+", rf"\g<1>{copy_fingers}\g<2>{copy_fingers}", cell)
         if count != 1:
             raise ValueError("the netlist has no device MB8 to resize")
-    return f"""* switch bias mismatch sample
+    return f"""* mirror network mismatch sample
 {spice.header('tt', 27, seed=seed)}
 {cell}
 vdd vdd 0 {vdd}
 iref ibias 0 50n
 vtail itail 0 {vdd / 2 + 0.25}
-vs1 isink1 0 0.13
-vs2 isink2 0 0.13
+vs1 isink1 0 {5 * thermal_voltage(27):.5f}
+vs2 isink2 0 {5 * thermal_voltage(27):.5f}
 xdut vdd 0 ibias itail isink1 isink2 vbn vcn vcp vsw ota_mirrors
 .control
 op
 let drop = v(vdd) - v(xdut.swt)
 let level = v(vsw)
+let tail = i(vtail) * 1e9
+let sink1 = -i(vs1) * 1e9
+let sink2 = -i(vs2) * 1e9
 echo copy_drop_v = $&drop
 echo vsw_v = $&level
+echo itail_na = $&tail
+echo isink1_na = $&sink1
+echo isink2_na = $&sink2
 .endc
 .end
 """
 
 
-def switch_spread(samples=40, vdd=1.08, copy_fingers=None, netlist=NETLIST, folder=FOLDER):
-    """The copy's drop and V_SW over mismatch samples with fixed seeds."""
+def mismatch_spread(samples=40, vdd=1.08, copy_fingers=None, netlist=NETLIST, folder=FOLDER):
+    """Each figure of the mismatch deck over samples with the fixed seeds 1 to samples, one run folder a sample."""
     cell = bench.cell_netlist(netlist)
-    drops, levels = [], []
+    found = {name: [] for name in MISMATCH_FIGURES}
     for seed in range(1, samples + 1):
-        text = spice.run(switch_deck(cell, vdd, seed, copy_fingers), Path(folder) / f"switch_{copy_fingers or 'design'}", f"seed{seed}")
-        figures = spice.figures(text)
-        if "copy_drop_v" not in figures or "vsw_v" not in figures:
-            raise spice.SpiceError(f"sample {seed} printed no copy_drop_v or vsw_v")
-        drops.append(figures["copy_drop_v"])
-        levels.append(figures["vsw_v"])
-    return numpy.array(drops), numpy.array(levels)
+        place = Path(folder) / f"mismatch_{copy_fingers or 'design'}" / f"seed{seed}"
+        figures = spice.figures(spice.run(mismatch_deck(cell, vdd, seed, copy_fingers), place, "sample"))
+        if missing := [name for name in MISMATCH_FIGURES if name not in figures]:
+            raise spice.SpiceError(f"sample {seed} printed no {', '.join(missing)}")
+        for name in MISMATCH_FIGURES:
+            found[name].append(figures[name])
+    return {name: numpy.array(values) for name, values in found.items()}
 
 
-def switch_report(samples=40, vdd=1.08):
-    lines = [f"[V_SW branch over {samples} mismatch samples, tt, 27 C, VDD {vdd} V, seeds 1 to {samples}]"]
+def mismatch_report(samples=40, vdd=1.08):
+    lines = [f"[mismatch, {samples} samples, tt, 27 C, VDD {vdd} V, seeds 1 to {samples}]"]
     for label, fingers in (("design, copy MB8 of 4 fingers against a sink of 2", None), ("copy MB8 of 2 fingers, equal to its sink", 2)):
-        drops, levels = switch_spread(samples, vdd, fingers)
+        spread = mismatch_spread(samples, vdd, fingers)
+        drops, levels = spread["copy_drop_v"], spread["vsw_v"]
         lines.append(f"{label}: copy drop {drops.min() * 1000:.1f} mV to {drops.max() * 1000:.1f} mV "
                      f"(mean {drops.mean() * 1000:.1f} mV, sigma {drops.std(ddof=1) * 1000:.1f} mV); "
                      f"V_SW {levels.min():.3f} V to {levels.max():.3f} V")
+        if fingers is None:
+            for name in ("itail_na", "isink1_na", "isink2_na"):
+                values = spread[name]
+                lines.append(f"{name}: mean {values.mean():.2f}, sigma {values.std(ddof=1):.2f} ({100 * values.std(ddof=1) / values.mean():.2f} %)")
+            difference = spread["isink1_na"] - spread["isink2_na"]
+            lines.append(f"isink1_na - isink2_na: mean {difference.mean():.3f}, sigma {difference.std(ddof=1):.3f}")
     return "\n".join(lines)
 
 
@@ -226,10 +242,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="trisub sweep")
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--temp", type=float, default=27)
-    parser.add_argument("--samples", type=int, default=40, help="mismatch samples of the V_SW branch")
+    parser.add_argument("--samples", type=int, default=40, help="mismatch samples")
     parser.add_argument("--write", action="store_true", help=f"write {REPORT.relative_to(ROOT)}")
     args = parser.parse_args(argv)
-    text = "\n".join([report(args.vdd, args.temp), cascode_report(args.vdd, args.temp), "", switch_report(args.samples)])
+    text = "\n".join([report(args.vdd, args.temp), cascode_report(args.vdd, args.temp), "", mismatch_report(args.samples)])
     print(text)
     if args.write:
         REPORT.write_text(text + "\n")
