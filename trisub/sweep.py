@@ -22,6 +22,13 @@ def thermal_voltage(temp):
     return BOLTZMANN_VOLTS * (temp + 273.15)
 
 
+def fixture(vdd, sink_volts, tail_node="itail"):
+    """The cell with its reference, supply and outputs held at nominal."""
+    return (f"vdd vdd 0 {vdd}\niref ibias 0 50n\nvtail {tail_node} 0 {vdd / 2 + 0.25}\n"
+            f"vs1 isink1 0 {sink_volts:.5f}\nvs2 isink2 0 {sink_volts:.5f}\n"
+            "xdut vdd 0 ibias itail isink1 isink2 vbn vcn vcp vsw ota_mirrors\n")
+
+
 def deck(cell, vdd, temp, tail_variant="plain"):
     """One deck: the operating point at nominal, then a sweep of each output."""
     ut = thermal_voltage(temp)
@@ -38,15 +45,7 @@ def deck(cell, vdd, temp, tail_variant="plain"):
     return f"""* mirror network sweep
 {spice.header('tt', temp)}
 {cell}
-.param vdd={vdd}
-vdd vdd 0 {{vdd}}
-iref ibias 0 50n
-vtail {tail_node} 0 {vdd / 2 + 0.25}
-vs1 isink1 0 {5 * ut}
-vs2 isink2 0 {5 * ut}
-{extra}
-xdut vdd 0 ibias itail isink1 isink2 vbn vcn vcp vsw ota_mirrors
-.control
+{fixture(vdd, 5 * ut, tail_node)}{extra}.control
 op
 let idd = -i(vdd) * 1e9
 let itail = i(vtail) * 1e9
@@ -130,19 +129,13 @@ def cascode_deck(cell, vdd, temp):
     return f"""* cascode stand-ins
 {spice.header('tt', temp)}
 {cell}
-vdd vdd 0 {vdd}
-iref ibias 0 50n
-vtail itail 0 {vdd / 2 + 0.25}
-vs1 isink1 0 {5 * thermal_voltage(temp)}
-vs2 isink2 0 {5 * thermal_voltage(temp)}
-xdut vdd 0 ibias itail isink1 isink2 vbn vcn vcp vsw ota_mirrors
-xm5high vdd vcn sink_high 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=8
+{fixture(vdd, 5 * thermal_voltage(temp))}xm5high vdd vcn sink_high 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 m=8
 isink_high sink_high 0 150n
-xm5low vdd vcn sink_low 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=8
+xm5low vdd vcn sink_low 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 m=8
 isink_low sink_low 0 50n
-xm8high 0 vcp top_high vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=8
+xm8high 0 vcp top_high vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=1 nf=1 m=8
 itop_high vdd top_high 250n
-xm8low 0 vcp top_low vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=8
+xm8low 0 vcp top_low vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=1 nf=1 m=8
 itop_low vdd top_low 50n
 .control
 op
@@ -184,13 +177,7 @@ def mismatch_deck(cell, vdd, seed, copy_fingers):
     return f"""* mirror network mismatch sample
 {spice.header('tt', 27, seed=seed)}
 {cell}
-vdd vdd 0 {vdd}
-iref ibias 0 50n
-vtail itail 0 {vdd / 2 + 0.25}
-vs1 isink1 0 {5 * thermal_voltage(27):.5f}
-vs2 isink2 0 {5 * thermal_voltage(27):.5f}
-xdut vdd 0 ibias itail isink1 isink2 vbn vcn vcp vsw ota_mirrors
-.control
+{fixture(vdd, 5 * thermal_voltage(27))}.control
 op
 let drop = v(vdd) - v(xdut.swt)
 let level = v(vsw)
