@@ -15,9 +15,9 @@ COMMANDS = {
 }
 
 
-def progress(text):
+def progress(text, source="trisub"):
     """Print one progress line with the time of day."""
-    print(f"[trisub {time.strftime('%H:%M:%S')}] {text}", flush=True)
+    print(f"[{source} {time.strftime('%H:%M:%S')}] {text}", flush=True)
 
 
 def main(argv=None):

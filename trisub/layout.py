@@ -6,10 +6,9 @@ import os
 import re
 import shutil
 import subprocess
-import time
 from pathlib import Path
 
-from trisub import design
+from trisub import cli, design
 
 OUT = design.ROOT / "build" / "layout"
 MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
@@ -65,7 +64,7 @@ class LayoutError(RuntimeError):
 
 
 def progress(text):
-    print(f"[layout {time.strftime('%H:%M:%S')}] {text}", flush=True)
+    cli.progress(text, "layout")
 
 
 def nm(um):
@@ -670,7 +669,7 @@ def pdk_root():
     return Path(root)
 
 
-def run_magic(script_path, folder, timeout=900):
+def run_magic(script_path, folder):
     """Run Magic in batch on the script in the folder; forward its progress; return what it printed."""
     magic = shutil.which("magic")
     if not magic:
@@ -679,22 +678,13 @@ def run_magic(script_path, folder, timeout=900):
     command = [magic, "-dnull", "-noconsole", "-rcfile", str(rc), script_path.name]
     progress(f"running {' '.join(command[:4])} ... {script_path.name} in {folder}")
     lines = []
-    started = time.monotonic()
     with subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                           text=True, errors="replace") as process:
-        try:
-            for line in process.stdout:
-                line = line.rstrip("\n")
-                lines.append(line)
-                if line.startswith("LAYOUT:"):
-                    progress(line[len("LAYOUT:"):].strip())
-                if time.monotonic() - started > timeout:
-                    process.kill()
-                    raise LayoutError(f"Magic took longer than {timeout} s")
-            process.wait(timeout=60)
-        finally:
-            if process.poll() is None:
-                process.kill()
+        for line in process.stdout:
+            line = line.rstrip("\n")
+            lines.append(line)
+            if line.startswith("LAYOUT:"):
+                progress(line[len("LAYOUT:"):].strip())
     output = "\n".join(lines)
     (folder / "magic.log").write_text(output + "\n")
     problems = [line for line in lines if line.startswith("LAYOUT ERROR") or re.match(r"\s*(Error|Unrecognized|Unknown|Bad|Invalid)\b", line)]

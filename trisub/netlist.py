@@ -12,7 +12,6 @@ from trisub.cli import progress
 RCFILE = design.ROOT / "xschem" / "xschemrc"
 CELLS = design.ROOT / "build" / "netlist"
 BENCHES = design.ROOT / "build" / "benches"
-TIMEOUT = 120
 
 
 class NetlistError(RuntimeError):
@@ -36,11 +35,9 @@ def xschem(schematic, folder, name):
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(RCFILE), "--tcl", "set undo_type memory",
                "-o", str(folder), "-N", name, str(schematic)]
     try:
-        done = subprocess.run(command, cwd=design.ROOT, capture_output=True, text=True, timeout=TIMEOUT)
+        done = subprocess.run(command, cwd=design.ROOT, capture_output=True, text=True)
     except FileNotFoundError:
         raise NetlistError("xschem is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise NetlistError(f"xschem took more than {TIMEOUT} s on {schematic}") from None
     (folder / f"{Path(name).stem}.xschem.log").write_text(done.stdout + done.stderr)
     if output.is_file() and (missing := re.findall(r"(?m)^\*\s*(\S+) - +(\S+) +IS MISSING", output.read_text())):
         raise NetlistError(f"xschem found no symbol for {', '.join(f'{instance} ({symbol})' for instance, symbol in missing[:5])} in {schematic}")

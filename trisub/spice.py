@@ -40,7 +40,7 @@ def prepare(folder):
     return folder
 
 
-def run(deck, folder, name="run", timeout_runs=1):
+def run(deck, folder, name="run"):
     """Run one deck in its own folder, one thread, and return what it printed.
 
     Any ngspice error, or a run that ends early, raises SpiceError.
