@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from trisub import design, netlist, schematic
+from trisub import cli, design, netlist, schematic
 
 TABLES = Path(__file__).parent / "cases" / "mirror_bench" / "tables"
 
@@ -66,22 +66,33 @@ def test_small_table(tmp_path):
     netlist.check_cell(output.read_text(), design.load(TABLES / "pair.toml"))
 
 
-@pytest.mark.parametrize("table, error", [
-    ("standard_vt.toml", schematic.SchematicError),
-    ("idle_port.toml", schematic.SchematicError),
-    ("no_fingers.toml", design.DesignError),
-    ("three_nets.toml", design.DesignError),
-    ("twice.toml", design.DesignError),
+@pytest.mark.parametrize("table, error, message", [
+    ("standard_vt.toml", schematic.SchematicError, "MLOAD: model nfet_01v8 has no symbol here"),
+    ("idle_port.toml", schematic.SchematicError, "pair: ports ['spare'] reach no device"),
+    ("no_fingers.toml", design.DesignError, "MOUT needs at least one finger, not 0"),
+    ("three_nets.toml", design.DesignError, "MLOAD: nets must list the drain, gate, source and bulk"),
+    ("twice.toml", design.DesignError, "MOUT is the name of 2 devices"),
 ])
-def test_bad_table_fails(table, error):
+def test_bad_table_fails(table, error, message):
     print(f"writing {table}")
-    with pytest.raises(error):
+    with pytest.raises(error) as refused:
         schematic.write(design.load(TABLES / table))
+    assert message in str(refused.value)
+
+
+def test_port_listed_twice_fails():
+    cell = design.load(TABLES / "pair.toml")
+    cell.ports.append("iout")
+    with pytest.raises(schematic.SchematicError, match="the port iout is listed 2 times"):
+        schematic.write(cell)
 
 
 def test_command_fails_on_bad_table(tmp_path, capsys):
-    status = schematic.main(["--design", str(TABLES / "standard_vt.toml"), "--output", str(tmp_path / "bad.sch")])
-    assert status != 0
+    status = cli.main(["schematic", "--design", str(TABLES / "standard_vt.toml"), "--output", str(tmp_path / "bad.sch")])
+    printed = capsys.readouterr()
+    print(printed.out + printed.err)
+    assert status == 1
+    assert printed.err.splitlines() == ["error: MLOAD: model nfet_01v8 has no symbol here (use pfet_01v8_lvt or nfet_01v8_lvt)"]
     assert not (tmp_path / "bad.sch").exists()
 
 

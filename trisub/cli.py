@@ -12,6 +12,7 @@ COMMANDS = {
     "check-layout": ("trisub.checklayout", "check the common-centroid arrays and dummies in the GDS"),
     "sweep": ("trisub.sweep", "DC sweep of the mirror network at tt, for the design note"),
     "bench": ("trisub.bench", "run a bench deck outside sign-off at one corner"),
+    "tables": ("trisub.gmid.build", "build the gm/ID tables of the three devices at every corner into build/tables"),
 }
 
 
@@ -20,18 +21,60 @@ def progress(text, source="trisub"):
     print(f"[{source} {time.strftime('%H:%M:%S')}] {text}", flush=True)
 
 
+def project_error(error):
+    """True for an error class of the trisub package, which reports bad input rather than a bug."""
+    return type(error).__module__.split(".")[0] == "trisub"
+
+
+def asks_for_help(arguments):
+    for argument in arguments:
+        if argument == "--":
+            return False
+        if argument in ("-h", "--help"):
+            return True
+    return False
+
+
+def parser():
+    width = max(len(name) for name in COMMANDS) + 2
+    listing = "\n".join(f"  {name:<{width}}{text}" for name, (_, text) in COMMANDS.items())
+    found = argparse.ArgumentParser(
+        prog="trisub",
+        usage="trisub [-h] command [argument ...]",
+        description="Sub-threshold OTA sizing, layout and characterisation on SKY130.",
+        epilog=f"commands:\n{listing}\n\nThe arguments after the command go to it. Run trisub COMMAND --help for them.",
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+    )
+    found.add_argument("command", choices=list(COMMANDS), metavar="command",
+                       help="the step to run, one of the commands listed below")
+    return found
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    parser = argparse.ArgumentParser(prog="trisub", description="Sub-threshold OTA sizing, layout and characterisation")
-    parser.add_argument("command", choices=sorted(COMMANDS), help="; ".join(f"{name}: {text}" for name, (_, text) in COMMANDS.items()))
-    parser.add_argument("arguments", nargs=argparse.REMAINDER)
-    args = parser.parse_args(argv[:1])
+    commands = parser()
+    if not argv:
+        commands.print_help(sys.stderr)
+        return 2
+    args = commands.parse_args(argv[:1])
     module = importlib.import_module(COMMANDS[args.command][0])
+
+    # Leave out the progress lines when the command only prints its help
+    if asks_for_help(argv[1:]):
+        return module.main(argv[1:]) or 0
+
     started = time.monotonic()
     progress(f"{args.command} started")
-    status = module.main(argv[1:])
-    progress(f"{args.command} ended with status {status or 0} after {time.monotonic() - started:.1f} s")
-    return status or 0
+    try:
+        status = module.main(argv[1:]) or 0
+    except Exception as error:
+        if not project_error(error):
+            raise
+        text = "; ".join(line.strip() for line in str(error).splitlines() if line.strip())
+        print(f"error: {text}", file=sys.stderr, flush=True)
+        status = 1
+    progress(f"{args.command} ended with status {status} after {time.monotonic() - started:.1f} s")
+    return status
 
 
 if __name__ == "__main__":

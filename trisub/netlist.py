@@ -113,18 +113,14 @@ def benches():
 def main(argv):
     parser = argparse.ArgumentParser(prog="trisub netlist", description="netlist the schematics and benches with xschem into build/")
     parser.parse_args(argv)
-    try:
-        cell = design.load()
-        path = xschem(design.ROOT / "xschem" / f"{cell.name}.sch", CELLS, f"{cell.name}.spice")
-        check_cell(path.read_text(), cell)
-        progress(f"wrote {path.relative_to(design.ROOT)} with {len(cell.devices)} devices")
-        if not benches():
-            raise NetlistError("xschem/benches holds no bench schematic")
-        for bench in benches():
-            path = xschem(bench, BENCHES, f"{bench.stem}.spice")
-            check_bench(path.read_text())
-            progress(f"wrote {path.relative_to(design.ROOT)}")
-    except (NetlistError, design.DesignError) as error:
-        print(f"error: {error}")
-        return 1
+    cell = design.load()
+    path = xschem(design.ROOT / "xschem" / f"{cell.name}.sch", CELLS, f"{cell.name}.spice")
+    check_cell(path.read_text(), cell)
+    progress(f"wrote {path.relative_to(design.ROOT)} with {len(cell.devices)} devices")
+    if not benches():
+        raise NetlistError("xschem/benches holds no bench schematic")
+    for bench in benches():
+        path = xschem(bench, BENCHES, f"{bench.stem}.spice")
+        check_bench(path.read_text())
+        progress(f"wrote {path.relative_to(design.ROOT)}")
     return 0

@@ -108,10 +108,9 @@ def check(cell):
     for device in cell.devices:
         if device.unit.model not in MODELS:
             raise SchematicError(f"{device.name}: model {device.unit.model} has no symbol here (use {' or '.join(MODELS)})")
-        if device.unit.w <= 0 or device.unit.l <= 0:
-            raise SchematicError(f"{device.name}: unit {device.unit.name} needs a positive width and length")
-    if len(set(cell.ports)) != len(cell.ports):
-        raise SchematicError(f"{cell.name}: a port is listed twice")
+    for port in cell.ports:
+        if cell.ports.count(port) > 1:
+            raise SchematicError(f"{cell.name}: the port {port} is listed {cell.ports.count(port)} times")
     if missing := set(cell.ports) - {net for device in cell.devices for net in device.nets}:
         raise SchematicError(f"{cell.name}: ports {sorted(missing)} reach no device")
 
@@ -165,13 +164,9 @@ def main(argv):
     parser.add_argument("--design", type=Path, default=design.MIRRORS)
     parser.add_argument("--output", type=Path, default=SCHEMATIC)
     args = parser.parse_args(argv)
-    try:
-        cell = design.load(args.design)
-        source = args.design.resolve().relative_to(design.ROOT) if args.design.resolve().is_relative_to(design.ROOT) else args.design
-        text = write(cell, str(source))
-    except (design.DesignError, SchematicError, spice.SpiceError) as error:
-        print(f"error: {error}")
-        return 1
+    cell = design.load(args.design)
+    source = args.design.resolve().relative_to(design.ROOT) if args.design.resolve().is_relative_to(design.ROOT) else args.design
+    text = write(cell, str(source))
     args.output.parent.mkdir(parents=True, exist_ok=True)
     args.output.write_text(text)
     progress(f"wrote {args.output} with {len(cell.devices)} devices and {len(cell.ports)} ports")

@@ -1,0 +1,89 @@
+"""Command line tests"""
+
+import pytest
+
+from trisub import cli, design, layout
+
+TABLES = design.ROOT / "tests" / "cases" / "mirror_bench" / "tables"
+
+
+def test_no_arguments_lists_the_commands(capsys):
+    assert cli.main([]) == 2
+    printed = capsys.readouterr()
+    print(printed.err)
+    assert "command     the step to run" in printed.err
+    for name, (_, text) in cli.COMMANDS.items():
+        assert f"  {name}" in printed.err and text in printed.err
+    assert "trisub COMMAND --help" in printed.err
+
+
+def test_help_explains_the_command(capsys):
+    with pytest.raises(SystemExit) as done:
+        cli.main(["--help"])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert done.value.code == 0
+    assert "usage: trisub [-h] command [argument ...]" in printed
+    assert "command     the step to run, one of the commands listed below" in printed
+    assert "tables        build the gm/ID tables" in printed
+
+
+def test_unknown_command_is_refused(capsys):
+    print("running trisub lay")
+    with pytest.raises(SystemExit) as done:
+        cli.main(["lay"])
+    assert done.value.code == 2
+    assert "invalid choice: 'lay'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("command", ["schematic", "netlist", "layout", "check-layout", "sweep", "bench"])
+def test_command_help_prints_no_progress(command, capsys):
+    with pytest.raises(SystemExit) as done:
+        cli.main([command, "--help"])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert done.value.code == 0
+    assert f"usage: trisub {command}" in printed
+    assert "started" not in printed and "ended" not in printed
+
+
+def test_layout_help_names_the_drc_run(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["layout", "-h"])
+    printed = " ".join(capsys.readouterr().out.split())
+    assert "Run it with signoff run signoff/ota.toml --only drc." in printed
+    assert "--no-drc" not in printed
+
+
+@pytest.mark.parametrize("argv, unset, message", [
+    (["schematic", "--design", str(TABLES / "twice.toml"), "--output", "/nonexistent/ota.sch"], [],
+     f"error: {TABLES / 'twice.toml'}: MOUT is the name of 2 devices"),
+    (["netlist"], ["PDK_ROOT"], "error: PDK_ROOT is not set, so the kit's xschem symbols cannot be found"),
+    (["layout", "--design", str(TABLES / "no_fingers.toml"), "--out", "/nonexistent/layout"], [],
+     f"error: {TABLES / 'no_fingers.toml'}: MOUT needs at least one finger, not 0"),
+    (["sweep"], ["PDK_ROOT"], "error: PDK_ROOT"),
+    (["bench", "mirror", "--corner", "nosuch"], [], "error: no corner nosuch"),
+], ids=["schematic", "netlist", "layout", "sweep", "bench"])
+def test_bad_input_gives_one_error_line(argv, unset, message, monkeypatch, capsys):
+    for name in unset:
+        monkeypatch.delenv(name, raising=False)
+    print(f"running trisub {' '.join(argv)}" + "".join(f" with {name} unset" for name in unset))
+    status = cli.main(argv)
+    printed = capsys.readouterr()
+    print(printed.out + printed.err)
+    lines = (printed.out + printed.err).splitlines()
+    errors = [line for line in lines if "error" in line.lower()]
+    assert status == 1
+    assert len(errors) == 1 and errors[0].startswith(message), errors
+    assert "Traceback" not in printed.err
+
+
+def test_a_bug_keeps_its_traceback(monkeypatch, capsys):
+    def broken(argv):
+        raise KeyError("stand-in bug")
+
+    monkeypatch.setattr(layout, "main", broken)
+    print("running trisub layout with a stand-in bug")
+    with pytest.raises(KeyError, match="stand-in bug"):
+        cli.main(["layout"])
+    assert "error:" not in capsys.readouterr().err
