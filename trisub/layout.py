@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 from trisub import cli, design
@@ -67,10 +68,10 @@ def progress(text):
     cli.progress(text, "layout")
 
 
-def nm(um):
+def nm(um, what="a size"):
     value = round(um * 1000)
     if abs(value - um * 1000) > 1e-6 or value % GRID:
-        raise design.DesignError(f"{um} um is not on the {GRID} nm grid")
+        raise design.DesignError(f"{what} = {um:g} um is not on the {GRID} nm grid")
     return value
 
 
@@ -98,11 +99,11 @@ class Finger:
 
     @property
     def length(self):
-        return nm(self.unit.l)
+        return nm(self.unit.l, f"unit {self.unit.name}: L")
 
     @property
     def width(self):
-        return nm(self.unit.w)
+        return nm(self.unit.w, f"unit {self.unit.name}: W")
 
     @property
     def x1(self):
@@ -248,8 +249,10 @@ def plan_row(cell, array):
     kind, supply = kinds.pop(), bulks.pop()
     for finger in real:
         finger.unit, finger.gate = finger.device.unit, finger.device.gate
-        if finger.length < MIN_L or finger.width < MIN_W:
-            raise design.DesignError(f"unit {finger.unit.name}: the layout draws W from {MIN_W / 1000} um and L from {MIN_L / 1000} um")
+        if finger.width < MIN_W:
+            raise design.DesignError(f"unit {finger.unit.name}: W = {finger.unit.w:g} um is below the layout's {MIN_W / 1000:g} um")
+        if finger.length < MIN_L:
+            raise design.DesignError(f"unit {finger.unit.name}: L = {finger.unit.l:g} um is below the layout's {MIN_L / 1000:g} um")
         if finger.gate == supply:
             raise design.DesignError(f"row {array.name}: {finger.device.name} has its gate on the supply {supply}")
 
@@ -475,34 +478,8 @@ if {{[catch {{ load {top}; gds write {gds} }} problem]}} {{
     puts "LAYOUT ERROR: $problem"
     quit -noprompt
 }}
-{drc}puts "LAYOUT DONE"
+puts "LAYOUT DONE"
 quit -noprompt
-"""
-
-DRC = """\
-puts "LAYOUT: checking a flattened copy with Magic's full rules"
-if {{[catch {{
-    load {top}
-    flatten {top}_flat
-    load {top}_flat
-    drc style drc(full)
-    select top cell
-    expand
-    box grow c 10um
-    drc check
-    drc catchup
-    units microns print
-    set total 0
-    foreach {{why boxes}} [drc listall why] {{
-        foreach b $boxes {{ puts "DRC: $why at [lrange $b 0 1]" }}
-        incr total [llength $boxes]
-    }}
-    units internal
-    puts "LAYOUT: Magic DRC found $total errors"
-}} problem]}} {{
-    puts "LAYOUT ERROR: $problem"
-    quit -noprompt
-}}
 """
 
 
@@ -637,7 +614,7 @@ def draw_top(script, plan):
     script.add(f"finish {cell.name}")
 
 
-def script_for(cell, gds_name=None, drc=False, source="the design table"):
+def script_for(cell, gds_name=None, source="the design table"):
     """The whole Magic script that draws the cell and writes its GDS."""
     layout = plan(cell)
     gds_name = gds_name or f"{cell.name}.gds"
@@ -655,26 +632,29 @@ def script_for(cell, gds_name=None, drc=False, source="the design table"):
         draw_row(script, layout, row)
     draw_top(script, layout)
     text = PROLOGUE.format(design=source) + script.text()
-    text += EPILOGUE.format(gds=gds_name, top=cell.name, drc=DRC.format(top=cell.name) if drc else "")
+    text += EPILOGUE.format(gds=gds_name, top=cell.name)
     return text, layout
 
 
 # ---------------------------------------------------------------- running Magic
 
 
-def pdk_root():
+def tools():
+    """Magic and the kit's rc file for it, or LayoutError naming what is missing."""
+    magic = shutil.which("magic")
+    if not magic:
+        raise LayoutError("Magic is not on PATH")
     root = os.environ.get("PDK_ROOT")
-    if not root or not (Path(root) / MAGICRC).is_file():
-        raise LayoutError(f"PDK_ROOT must hold {MAGICRC}")
-    return Path(root)
+    if not root:
+        raise LayoutError(f"PDK_ROOT is not set, so Magic's rc file {MAGICRC} cannot be found")
+    if not (Path(root) / MAGICRC).is_file():
+        raise LayoutError(f"PDK_ROOT {root} does not hold {MAGICRC}")
+    return magic, Path(root) / MAGICRC
 
 
 def run_magic(script_path, folder):
     """Run Magic in batch on the script in the folder; forward its progress; return what it printed."""
-    magic = shutil.which("magic")
-    if not magic:
-        raise LayoutError("Magic is not on PATH")
-    rc = pdk_root() / MAGICRC
+    magic, rc = tools()
     command = [magic, "-dnull", "-noconsole", "-rcfile", str(rc), script_path.name]
     progress(f"running {' '.join(command[:4])} ... {script_path.name} in {folder}")
     lines = []
@@ -694,6 +674,18 @@ def run_magic(script_path, folder):
     return output
 
 
+def install(fresh, folder):
+    """Move the files of a finished run into the folder, over the last run's, and drop the cells it no longer has."""
+    folder.mkdir(parents=True, exist_ok=True)
+    written = {path.name for path in fresh.iterdir()}
+    for old in folder.glob("*.mag"):
+        if old.name not in written:
+            old.unlink()
+    for path in fresh.iterdir():
+        os.replace(path, folder / path.name)
+    shutil.rmtree(fresh)
+
+
 def size(gds, top):
     """The top cell's extent as Magic wrote it."""
     import klayout.db as db
@@ -706,37 +698,45 @@ def size(gds, top):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="trisub layout", description="Write the Magic script of ota_mirrors, run Magic and leave its GDS")
+    parser = argparse.ArgumentParser(
+        prog="trisub layout",
+        description="Write the Magic script of ota_mirrors, run Magic and leave its GDS. "
+                    "DRC is a sign-off check and is not run here. Run it with signoff run signoff/ota.toml --only drc.")
     parser.add_argument("--design", type=Path, default=design.MIRRORS, help="device table (default design/ota_mirrors.toml)")
     parser.add_argument("--out", type=Path, default=OUT, help="folder for the script, the .mag files and the GDS (default build/layout)")
-    parser.add_argument("--no-drc", dest="drc", action="store_false", help="skip Magic's full DRC of a flattened copy (run by default)")
-    parser.add_argument("--script-only", action="store_true", help="write the script and stop")
+    parser.add_argument("--script-only", action="store_true", help="write the script into the folder and stop")
     args = parser.parse_args(argv)
 
     cell = design.load(args.design)
     folder = args.out.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    gds = folder / f"{cell.name}.gds"
-    text, layout = script_for(cell, gds.name, args.drc, source=str(args.design))
-    script = folder / f"{cell.name}.tcl"
-    script.write_text(text)
+    gds_name = f"{cell.name}.gds"
+    text, layout = script_for(cell, gds_name, source=str(args.design))
     fingers = sum(len(row.fingers) for row in layout.rows)
-    progress(f"wrote {script} for {len(layout.rows)} rows and {fingers} fingers")
     if args.script_only:
+        folder.mkdir(parents=True, exist_ok=True)
+        script = folder / f"{cell.name}.tcl"
+        script.write_text(text)
+        progress(f"wrote {script} for {len(layout.rows)} rows and {fingers} fingers")
         return 0
-    for old in [*folder.glob("*.mag"), gds]:
-        old.unlink(missing_ok=True)
-    output = run_magic(script, folder)
+
+    # Draw in a fresh folder, so that the last good layout stays until Magic has written the new one
+    tools()
+    fresh = folder.with_name(f"{folder.name}.new")
+    shutil.rmtree(fresh, ignore_errors=True)
+    fresh.mkdir(parents=True)
+    script = fresh / f"{cell.name}.tcl"
+    script.write_text(text)
+    progress(f"wrote {script} for {len(layout.rows)} rows and {fingers} fingers")
+    run_magic(script, fresh)
+    gds = fresh / gds_name
     if not gds.is_file() or gds.stat().st_size == 0:
         raise LayoutError(f"Magic wrote no {gds}")
-    errors = [line for line in output.splitlines() if line.startswith("DRC:")]
-    for line in errors[:50]:
-        print(line, flush=True)
-    if errors:
-        progress(f"Magic's full DRC found {len(errors)} errors (listed in {folder / 'magic.log'}); signoff will refuse this layout")
-    progress(f"wrote {gds}: {size(gds, cell.name)}")
+    summary = size(gds, cell.name)
+
+    install(fresh, folder)
+    progress(f"wrote {folder / gds_name}: {summary}")
     return 0
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    raise SystemExit(cli.main(["layout", *sys.argv[1:]]))
