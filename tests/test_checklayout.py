@@ -1,6 +1,7 @@
 """Layout check tests"""
 
 import random
+import re
 import tomllib
 from pathlib import Path
 
@@ -68,6 +69,8 @@ def draw(table, description):
             if rename["row"] == array.name:
                 slot = slots[rename["position"]]
                 prefix, _, name = slot[0].partition("_")
+                if "unit" in rename:
+                    name, slot[1] = rename["unit"], table.units[rename["unit"]]
                 slot[0] = f"{prefix}_{name.lower() if rename.get('lower') else name}{rename.get('suffix', '')}"
         dummies = [position for position, letter in enumerate(array.pattern) if letter == "-"]
         omitted = {dummies[omit["dummy"]] for omit in description.get("omit", []) if omit["row"] == array.name}
@@ -100,6 +103,13 @@ def write_inputs(description, folder):
     elif description.get("design") == "garbled":
         table_path = folder / "garbled.toml"
         table_path.write_text("cell = [[[\nunit = \n")
+    elif "models" in description:
+        table_path = folder / "models.toml"
+        text = design.MIRRORS.read_text()
+        for unit, model in description["models"].items():
+            text, count = re.subn(rf'(?m)^(\[unit\.{unit}\]\nmodel = )"[^"]*"', rf'\g<1>"{model}"', text)
+            assert count == 1, unit
+        table_path.write_text(text)
 
     gds = folder / "ota_mirrors.gds"
     kind = description.get("gds", "drawn")
@@ -158,10 +168,12 @@ def test_crash_fails(tmp_path, capsys, monkeypatch):
 
     monkeypatch.setattr(checklayout, "fingers", crash)
     status = checklayout.main(["--gds", str(gds)])
-    output = capsys.readouterr().out
-    print(output)
+    printed = capsys.readouterr()
+    output = printed.out
+    print(output + printed.err)
     assert status == 1
     assert "FAIL check-layout: stopped by ValueError: stand-in crash" in output
+    assert "Traceback" in printed.err and "stand-in crash" in printed.err
     assert "check-layout PASS" not in output
 
 

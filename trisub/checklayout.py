@@ -2,12 +2,14 @@
 
 import argparse
 import dataclasses
+import traceback
 from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
 
 from trisub import design
+from trisub.layout import kind_of
 
 TOP = "ota_mirrors"
 GDS = design.ROOT / "build" / "layout" / f"{TOP}.gds"
@@ -105,14 +107,24 @@ def check_fingers(cell, array, found):
     return True, f"{len(found)} fingers in the order {array.pattern}"
 
 
-def check_dummies(found):
+def check_dummies(cell, array, found):
     if not found:
         return False, "no fingers"
     ends = {"left": found[0], "right": found[-1]}
     for side, finger in ends.items():
         if finger.device is not None:
             return False, f"the {side} end is {finger.cell}, not a dummy"
-    return True, f"{found[0].cell} at the left end and {found[-1].cell} at the right end"
+
+    # Match each dummy's kind, from its unit's model, to the row's devices
+    kinds = {kind_of(cell.device(name).unit)[0] for _, name in array.fingers()}
+    if len(kinds) != 1:
+        return False, f"the row holds {' and '.join(sorted(kinds)) or 'no'} devices, not devices of one kind"
+    kind = kinds.pop()
+    for position, finger in enumerate(found, 1):
+        unit = cell.units.get(finger.cell[len(DUMMY):]) if finger.device is None else None
+        if unit and kind_of(unit)[0] != kind:
+            return False, f"finger {position} from the left is {finger.cell} of the {kind_of(unit)[0]} unit {unit.name}, but the row's devices are {kind}"
+    return True, f"{found[0].cell} at the left end and {found[-1].cell} at the right end, every dummy {kind}"
 
 
 def check_centroid(array, found, dbu):
@@ -141,6 +153,8 @@ def check_centroid(array, found, dbu):
 def check(gds, table, report):
     try:
         cell = design.load(table)
+        for unit in cell.units.values():
+            kind_of(unit)
     except design.DesignError as error:
         report.record(False, "design", str(error))
         return
@@ -178,7 +192,7 @@ def check(gds, table, report):
             continue
         passed, text = check_fingers(cell, array, found)
         report.record(passed, f"fingers {array.name}", text)
-        passed, text = check_dummies(found)
+        passed, text = check_dummies(cell, array, found)
         report.record(passed, f"dummies {array.name}", text)
         if array.centroid:
             passed, text = check_centroid(array, found, layout.dbu)
@@ -197,6 +211,7 @@ def main(argv=None):
         check(args.gds, args.design, report)
     except Exception as error:
         report.record(False, "check-layout", f"stopped by {type(error).__name__}: {error}")
+        traceback.print_exc()
 
     if report.failed or not report.results:
         print(f"check-layout FAIL: {report.failed} of {len(report.results)} checks failed", flush=True)
