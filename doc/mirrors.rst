@@ -157,6 +157,8 @@ Compliance ranges
 
 The core presents these voltages to the current outputs over common mode and the 15 corners. The mirror bench sweeps each output over its range at every corner.
 
+The bench schematic ``xschem/benches/mirror.sch`` gives each number of the bench once: the reference current as the value of its source Iref, and the copy ratios, the ranges and the nominal voltages in its control block. It takes U_T at the run's temperature from ngspice's own constants. ``trisub sweep`` and the tests read the values from the netlisted bench and U_T from ``trisub.spice.thermal_voltage``. Tests hold the bench's reference and ratios to the design table and its U_T to the Python one at three corners.
+
 .. list-table::
    :header-rows: 1
 
@@ -332,7 +334,7 @@ The plain copy cannot hold 2 % down to 0.1 V across MTP. Even in deep weak inver
      - 1.74 %
      - 1.07 %
 
-The cascode eats the headroom that the switch needs and does worse at the top of the range, and the longer copy moves deeper into moderate inversion. The plain copy is kept, and the mirror_copy row stands as unmet with its figure at each corner.
+The cascode eats the headroom that the switch needs and does worse at the top of the range, and the longer copy moves deeper into moderate inversion. The plain copy is kept, and the mirror_copy row stands as unmet with its figure at each corner. Because it is a stretch row, sign-off prints it as a note, and the pending list carries it as a comment line with its worst figure and this reason.
 
 Mismatch
 --------

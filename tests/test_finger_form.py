@@ -17,32 +17,37 @@ VDD = 1.2
 CORNERS = [("tt", 27), ("ss", 85), ("ff", -40), ("sf", 27), ("fs", 27)]
 
 
-def deck(cell, gate, process, temp):
-    """MTP's drain current at itail, with its gate held at the given voltage or fed from the 50 nA reference."""
-    reference = f"vref ibias 0 {gate!r}" if gate is not None else "iref ibias 0 50n"
+def deck(cell, settings, gate, process, temp):
+    """MTP's drain current at itail, with its gate held at the given voltage or fed from the bench's reference."""
+    if gate is None:
+        source, hold = f"iref ibias 0 {settings['reference']!r}", ""
+    else:
+        source, hold = f"vref ibias 0 {gate!r}", "let hold = i(vref)\necho hold_a = $&hold\n"
+    sink = settings["sink_nominal"] * spice.thermal_voltage(temp)
     return f"""* MTP drain current
 {spice.header(process, temp, VDD)}.include {cell}
 x1 vdd 0 ibias itail isink1 isink2 vbn vcn vcp vsw ota_mirrors
 vsupply vdd 0 {{vdd}}
-{reference}
-vtail itail 0 {VDD / 2 + 0.25!r}
-vsink1 isink1 0 {5 * 8.617333e-5 * (temp + 273.15)!r}
-vsink2 isink2 0 {5 * 8.617333e-5 * (temp + 273.15)!r}
+{source}
+vtail itail 0 {VDD / 2 + settings['tail_offset']!r}
+vsink1 isink1 0 {sink!r}
+vsink2 isink2 0 {sink!r}
 .control
 op
 let drain = i(vtail)
 let gate = v(ibias)
 echo drain_a = $&drain
 echo gate_v = $&gate
-quit
+{hold}quit
 .endc
 .end
 """
 
 
-def operating_point(cell, folder, process, temp, gate=None):
-    figures = spice.figures(spice.run(deck(cell, gate, process, temp), folder, "op"))
-    return figures["drain_a"], figures["gate_v"]
+def operating_point(cell, settings, folder, process, temp, gate=None):
+    """MTP's drain current, its gate voltage and, with the gate held, the current of the holding source."""
+    figures = spice.figures(spice.run(deck(cell, settings, gate, process, temp), folder, "op"))
+    return figures["drain_a"], figures["gate_v"], figures["hold_a"] if gate is not None else None
 
 
 @pytest.fixture(scope="module")
@@ -69,16 +74,27 @@ def netlists(tmp_path_factory):
     return schematic, extracted
 
 
-@pytest.mark.parametrize("process, temp", CORNERS)
-def test_mtp_schematic_against_layout(netlists, tmp_path, process, temp):
-    schematic, extracted = netlists
+@pytest.fixture(scope="module")
+def settings():
+    return bench.mirror_settings()
 
-    # Take MTP's gate voltage from the schematic with the 50 nA reference, then hold it for both
-    _, gate = operating_point(schematic, tmp_path / "reference", process, temp)
+
+@pytest.mark.parametrize("process, temp", CORNERS)
+def test_mtp_schematic_against_layout(netlists, settings, tmp_path, process, temp):
+    schematic, extracted = netlists
+    reference = settings["reference"]
+    target = settings["tail_ratio"] * reference
+
+    # Take MTP's gate voltage from the schematic with the bench's reference, then hold it for both
+    _, gate, _ = operating_point(schematic, settings, tmp_path / "reference", process, temp)
     print(f"{process} {temp} C: gate of MTP held at {gate:.5f} V")
-    drawn, _ = operating_point(schematic, tmp_path / "schematic", process, temp, gate)
-    laid, held = operating_point(extracted, tmp_path / "extracted", process, temp, gate)
-    assert held == pytest.approx(gate, abs=1e-6)
+    drawn, _, drawn_hold = operating_point(schematic, settings, tmp_path / "schematic", process, temp, gate)
+    laid, _, laid_hold = operating_point(extracted, settings, tmp_path / "extracted", process, temp, gate)
+    print(f"holding source: schematic {drawn_hold * 1e9:.3f} nA, extracted {laid_hold * 1e9:.3f} nA")
     print(f"MTP drain current: schematic {drawn * 1e9:.3f} nA, extracted {laid * 1e9:.3f} nA")
-    assert drawn > 150e-9, "MTP carries far less than its 200 nA; the bias is wrong"
+
+    # The held gate must restore the reference's operating point, and reach the diode MB1 in the layout too
+    assert drawn_hold == pytest.approx(reference, rel=1e-3), "the held gate is not the reference's operating point"
+    assert laid_hold == pytest.approx(reference, rel=0.01), "the held voltage does not bias MB1 in the extracted netlist"
+    assert abs(drawn / target - 1) < 0.25, "MTP carries far from its target; the bias is wrong"
     assert laid == pytest.approx(drawn, rel=0.01)

@@ -9,8 +9,7 @@ from trisub import bench, design, netlist, spice
 CASES = Path(__file__).parent / "cases" / "mirror_bench"
 CORNER = "tt27_1v20"
 VDD = 1.2
-THERMAL = 8.617333e-5 * (27 + 273.15)
-REFERENCE = 50e-9
+THERMAL = spice.thermal_voltage(27)
 
 # Hand-computed figures of the stand-in cells at 1.2 V and 27 C
 STAND_INS = {
@@ -33,6 +32,12 @@ def netlists(tmp_path_factory):
     return cell, folder / "benches"
 
 
+@pytest.fixture(scope="module")
+def settings(netlists):
+    _, decks = netlists
+    return bench.mirror_settings(decks / "mirror.spice")
+
+
 @pytest.mark.parametrize("case", sorted(STAND_INS))
 def test_stand_in(case, netlists, tmp_path):
     _, decks = netlists
@@ -52,13 +57,13 @@ def test_stand_in(case, netlists, tmp_path):
     assert max(each) == pytest.approx(figures["copy_error_pct"], rel=1e-9)
 
 
-def operating_point(cell, voltages, folder):
+def operating_point(cell, reference, voltages, folder):
     """Currents of the three outputs and the supply with the outputs held at the given voltages."""
     deck = f"""* mirror outputs held at fixed voltages
 {spice.header('tt', 27, VDD)}.include {cell}
 x1 vdd 0 ibias itail isink1 isink2 vbn vcn vcp vsw ota_mirrors
 vsupply vdd 0 {{vdd}}
-iref ibias 0 50n
+iref ibias 0 {reference!r}
 vtail itail 0 {voltages[0]!r}
 vsink1 isink1 0 {voltages[1]!r}
 vsink2 isink2 0 {voltages[2]!r}
@@ -78,8 +83,10 @@ quit
     return figures["tail_a"], figures["sink1_a"], figures["sink2_a"]
 
 
-def test_second_simulation(netlists, tmp_path):
+def test_second_simulation(netlists, settings, tmp_path):
     cell_path, decks = netlists
+    reference = settings["reference"]
+    nominal = [VDD / 2 + settings["tail_offset"], settings["sink_nominal"] * THERMAL, settings["sink_nominal"] * THERMAL]
     print("running the mirror bench on the schematic at tt")
     figures = bench.run("mirror", CORNER, cell_path, tmp_path / "bench", decks)
     print(figures)
@@ -90,24 +97,25 @@ def test_second_simulation(netlists, tmp_path):
     cell.write_text(bench.cell_netlist(cell_path))
 
     # Hold the worst output at its worst voltage and the others at nominal
-    voltages = [VDD / 2 + 0.25, 5 * THERMAL, 5 * THERMAL]
+    voltages = list(nominal)
     voltages[worst - 1] = figures["worst_v"]
     print(f"operating point with output {worst} at {figures['worst_v']} V")
-    tail, sink1, sink2 = operating_point(cell, voltages, tmp_path / "op")
+    tail, sink1, sink2 = operating_point(cell, reference, voltages, tmp_path / "op")
 
     # The tail is sourced into its pin, each sink draws from its pin
-    currents = [tail / (4 * REFERENCE), -sink1 / (3 * REFERENCE), -sink2 / (3 * REFERENCE)]
+    tail_target, sink_target = settings["tail_ratio"] * reference, settings["sink_ratio"] * reference
+    currents = [tail / tail_target, -sink1 / sink_target, -sink2 / sink_target]
     error = abs(currents[worst - 1] - 1) * 100
     print(f"copy error from the operating point {error:.4f} %, from the bench {figures['copy_error_pct']:.4f} %")
     assert figures["copy_error_pct"] == pytest.approx(error, abs=0.05)
     assert figures["copy_error_pct"] >= max(abs(value - 1) * 100 for value in currents) - 0.05
 
     # The nominal currents read by the bench agree with the operating point at nominal
-    tail, sink1, sink2 = operating_point(cell, [VDD / 2 + 0.25, 5 * THERMAL, 5 * THERMAL], tmp_path / "nominal")
+    tail, sink1, sink2 = operating_point(cell, reference, nominal, tmp_path / "nominal")
     assert figures["itail_na"] == pytest.approx(tail * 1e9, rel=1e-4)
     assert figures["isink1_na"] == pytest.approx(-sink1 * 1e9, rel=1e-4)
     assert figures["isink2_na"] == pytest.approx(-sink2 * 1e9, rel=1e-4)
-    assert figures["idd_na"] > figures["itail_na"] + REFERENCE * 1e9
+    assert figures["idd_na"] > figures["itail_na"] + reference * 1e9
 
 
 def test_missing_netlist_fails(netlists, tmp_path):
@@ -168,3 +176,84 @@ def test_deck_keeps_the_given_cell(netlists):
     assert ".subckt ota_mirrors" not in deck
     assert "rtail itail vss 200meg" in cells
     assert ".lib " in deck and ".temp 27" in deck and ".param vdd=1.2" in deck
+
+
+def test_silent_run_names_its_log(tmp_path):
+    print("running a bench that prints no figures")
+    log = spice.log(tmp_path, "mirror")
+    with pytest.raises(bench.BenchError, match="printed no figures") as caught:
+        bench.run("mirror", CORNER, CASES / "tail_worst.spice", tmp_path, CASES / "silent")
+    print(caught.value)
+    assert str(log) in str(caught.value)
+    assert f"mirror bench at {CORNER}" in log.read_text()
+
+
+def test_corner_help_names_the_specification(capsys):
+    with pytest.raises(SystemExit):
+        bench.main(["--help"])
+    text = capsys.readouterr().out
+    print(text)
+    assert "signoff/ota.limits.toml" in text and bench.DEFAULT_CORNER in text
+
+
+def test_settings_match_the_design_table(settings):
+    print(f"mirror bench settings {settings}")
+    cell = design.load()
+    fingers = {device.name: device.fingers for device in cell.devices}
+    assert settings["reference"] == pytest.approx(cell.reference_na * 1e-9, rel=1e-9)
+    assert settings["tail_ratio"] == fingers["MTP"] / fingers["MB1"]
+    for sink in ("M3", "M4"):
+        assert settings["sink_ratio"] == fingers["MB2"] / fingers["MB1"] * fingers[sink] / fingers["MB3"], sink
+
+
+@pytest.mark.parametrize("case, corner, output, edge", [
+    ("sink1_worst", "ss85_1v20", 2, "sink_low"),
+    ("sink1_worst", "ffm40_1v20", 2, "sink_low"),
+    ("sink2_worst", "ss85_1v20", 3, "sink_high"),
+])
+def test_thermal_voltage_follows_the_corner(case, corner, output, edge, netlists, settings, tmp_path):
+    _, decks = netlists
+    temp = bench.corners()[corner][1]
+    expected = settings[edge] * spice.thermal_voltage(temp)
+    print(f"running the mirror bench on stand-in {case} at {corner}, worst expected at {expected:.6f} V")
+    figures = bench.run("mirror", corner, CASES / f"{case}.spice", tmp_path, decks)
+    print(figures)
+    assert figures["worst_output"] == output
+    assert figures["worst_v"] == pytest.approx(expected, rel=2e-5)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("set tail_ratio = 4\n", "", "sets tail_ratio 0 times"),
+    ("set sink_ratio = 3\n", "set sink_ratio = 3\nset sink_ratio = 3\n", "sets sink_ratio 2 times"),
+    ("set sink_low = 4\n", "set sink_low = four\n", "sink_low to 'four', which is not a number"),
+    ("Iref ibias 0 50n\n", "Iref ibias 0 fifty\n", "not a SPICE number"),
+    ("Iref ibias 0 50n\n", "", "0 sources Iref"),
+])
+def test_garbled_settings_fail(old, new, message, netlists, tmp_path):
+    _, decks = netlists
+    text = (decks / "mirror.spice").read_text()
+    assert old in text, f"the bench deck no longer holds {old!r}"
+    path = tmp_path / "mirror.spice"
+    path.write_text(text.replace(old, new, 1))
+    print(f"mirror bench settings with {old.strip()!r} made {new.strip()!r}")
+    with pytest.raises(bench.BenchError, match=message):
+        bench.mirror_settings(path)
+
+
+def test_missing_bench_deck_has_no_settings(tmp_path):
+    print("mirror bench settings from a missing deck")
+    with pytest.raises(bench.BenchError, match="no bench deck"):
+        bench.mirror_settings(tmp_path / "mirror.spice")
+
+
+@pytest.mark.parametrize("text, number", [("50n", 50e-9), ("0.13", 0.13), ("200MEG", 200e6), ("1m", 1e-3), ("4", 4.0), ("50nA", 50e-9)])
+def test_spice_value_reads(text, number):
+    print(f"SPICE number {text!r}")
+    assert spice.value(text) == pytest.approx(number, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["fifty", "", "{vdd}", "5 0n"])
+def test_spice_value_refuses(text):
+    print(f"garbled SPICE number {text!r}")
+    with pytest.raises(spice.SpiceError):
+        spice.value(text)

@@ -36,6 +36,18 @@ def test_sweep_fails_without_a_netlist(tmp_path):
         sweep.sweep(netlist=tmp_path / "missing.spice", folder=tmp_path)
 
 
+def test_sweep_fails_without_a_bench_deck(tmp_path):
+    print("sweep: a missing mirror bench deck fails")
+    with pytest.raises(bench.BenchError, match="no bench deck"):
+        sweep.sweep(bench_deck=tmp_path / "mirror.spice", folder=tmp_path)
+
+
+def test_thermal_voltage():
+    print("thermal voltage: 25.852 mV at 300 K, zero at 0 K")
+    assert spice.thermal_voltage(300 - 273.15) == pytest.approx(25.852e-3, rel=1e-4)
+    assert spice.thermal_voltage(-273.15) == 0
+
+
 def test_sweep_matches_the_committed_record():
     print("sweep: the tt figures at nominal against doc/mirrors_sweep.txt")
     figures = sweep.sweep()[0]

@@ -22,6 +22,9 @@ FIGURES = {
                "itail_na", "isink1_na", "isink2_na", "idd_na"),
 }
 
+# Values that the mirror bench sets once in its control block
+MIRROR_SETTINGS = ("tail_ratio", "sink_ratio", "tail_margin", "tail_offset", "sink_low", "sink_nominal", "sink_high")
+
 
 class BenchError(RuntimeError):
     pass
@@ -86,17 +89,45 @@ def compose(name, corner, netlist=NETLIST, decks=DECKS, limits=LIMITS):
     return deck, cells
 
 
-def read_figures(text, expected=()):
+def mirror_settings(path=DECKS / "mirror.spice"):
+    """The reference in A, the copy ratios, and each output's range and nominal voltage as the mirror bench sets them."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise BenchError(f"no bench deck {path}: run make netlist")
+    text = path.read_text()
+
+    # Read the reference from the current source that feeds ibias
+    sources = re.findall(r"(?mi)^iref\s+\S+\s+\S+\s+(?:dc\s+)?(\S+)", text)
+    if len(sources) != 1:
+        raise BenchError(f"{path} has {len(sources)} sources Iref, not one")
+    try:
+        settings = {"reference": spice.value(sources[0])}
+    except spice.SpiceError as error:
+        raise BenchError(f"{path}: Iref {error}") from None
+
+    # Read each value that the control block sets
+    for name in MIRROR_SETTINGS:
+        found = re.findall(rf"(?m)^\s*set\s+{name}\s*=\s*(.*?)\s*$", text)
+        if len(found) != 1:
+            raise BenchError(f"{path} sets {name} {len(found)} times, not once")
+        if not re.fullmatch(spice.NUMBER, found[0]):
+            raise BenchError(f"{path} sets {name} to {found[0]!r}, which is not a number")
+        settings[name] = float(found[0])
+    return settings
+
+
+def read_figures(text, expected=(), log=None):
     """The figures that a run printed; a figure that is missing, garbled or not finite is an error."""
+    where = f" (its log is {log})" if log else ""
     for match in re.finditer(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$", text):
         if match.group(1).lower() in expected and not re.fullmatch(spice.NUMBER, match.group(2)):
-            raise BenchError(f"unreadable figure: {match.group(0).strip()}")
+            raise BenchError(f"unreadable figure: {match.group(0).strip()}{where}")
     figures = spice.figures(text)
     if not figures:
-        raise BenchError("the run printed no figures")
+        raise BenchError(f"the run printed no figures{where}")
     for name in expected:
         if name not in figures:
-            raise BenchError(f"the run printed no {name}")
+            raise BenchError(f"the run printed no {name}{where}")
         if not math.isfinite(figures[name]):
             raise BenchError(f"{name} is {figures[name]}")
     if "worst_output" in expected and figures["worst_output"] not in (1, 2, 3):
@@ -114,13 +145,14 @@ def run(name, corner=DEFAULT_CORNER, netlist=NETLIST, folder=None, decks=DECKS, 
         text = spice.run(deck, folder, name)
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
-    return read_figures(text, FIGURES.get(name, ()))
+    return read_figures(text, FIGURES.get(name, ()), spice.log(folder, name))
 
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="trisub bench", description="run a bench deck outside sign-off at one corner")
     parser.add_argument("name", help="bench deck build/benches/NAME.spice")
-    parser.add_argument("--corner", default=DEFAULT_CORNER)
+    parser.add_argument("--corner", default=DEFAULT_CORNER,
+                        help=f"corner name of the locked specification, {LIMITS.relative_to(ROOT)} (default {DEFAULT_CORNER})")
     parser.add_argument("--netlist", type=Path, default=NETLIST, help="cell netlist (default: the schematic's)")
     args = parser.parse_args(argv)
     progress(f"running {args.name} at {args.corner} on {args.netlist}")

@@ -10,10 +10,28 @@ from trisub.design import ROOT
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+# Boltzmann constant over the elementary charge in V/K, from the exact SI values that ngspice's const plot holds
+BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
+ZERO_CELSIUS = 273.15
 
 
 class SpiceError(RuntimeError):
     pass
+
+
+def thermal_voltage(temp):
+    """kT/q in volts at a temperature in C."""
+    return BOLTZMANN_OVER_CHARGE * (temp + ZERO_CELSIUS)
+
+
+def value(text):
+    """A SPICE number such as 50n, 1.2 or 200meg."""
+    match = re.fullmatch(rf"({NUMBER})(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    if not match:
+        raise SpiceError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1)
 
 
 def pdk_root():
@@ -40,6 +58,11 @@ def prepare(folder):
     return folder
 
 
+def log(folder, name="run"):
+    """The file in which run() keeps what ngspice printed."""
+    return Path(folder) / f"{name}.out"
+
+
 def run(deck, folder, name="run"):
     """Run one deck in its own folder, one thread, and return what it printed.
 
@@ -50,7 +73,7 @@ def run(deck, folder, name="run"):
     path.write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, env=environment)
-    (folder / f"{name}.out").write_text(done.stdout + done.stderr)
+    log(folder, name).write_text(done.stdout + done.stderr)
     errors = [line for line in (done.stdout + done.stderr).splitlines()
               if re.match(r"\s*(Error|ERROR|Fatal)", line) or "could not find a valid modelname" in line]
     if done.returncode != 0 or errors:

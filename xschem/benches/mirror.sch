@@ -32,31 +32,47 @@ C {lab_pin.sym} -560 -170 0 0 {name=l12 sig_type=std_logic lab=0}
 C {isource.sym} -400 -200 0 0 {name=Iref value=50n}
 C {lab_pin.sym} -400 -230 0 0 {name=l13 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -400 -170 0 0 {name=l14 sig_type=std_logic lab=0}
-C {vsource.sym} 300 -200 0 0 {name=Vtail value=\{vdd/2+0.25\}}
+C {vsource.sym} 300 -200 0 0 {name=Vtail value=0}
 C {lab_pin.sym} 300 -230 0 0 {name=l15 sig_type=std_logic lab=itail}
 C {lab_pin.sym} 300 -170 0 0 {name=l16 sig_type=std_logic lab=0}
-C {vsource.sym} 460 -200 0 0 {name=Vsink1 value=0.13}
+C {vsource.sym} 460 -200 0 0 {name=Vsink1 value=0}
 C {lab_pin.sym} 460 -230 0 0 {name=l17 sig_type=std_logic lab=isink1}
 C {lab_pin.sym} 460 -170 0 0 {name=l18 sig_type=std_logic lab=0}
-C {vsource.sym} 620 -200 0 0 {name=Vsink2 value=0.13}
+C {vsource.sym} 620 -200 0 0 {name=Vsink2 value=0}
 C {lab_pin.sym} 620 -230 0 0 {name=l19 sig_type=std_logic lab=isink2}
 C {lab_pin.sym} 620 -170 0 0 {name=l20 sig_type=std_logic lab=0}
 C {code_shown.sym} -560 160 0 0 {name=control only_toplevel=true value="
-* thermal voltage at the run's temperature
-Bthermal ut 0 v=8.617333e-5*(temper+273.15)
+* temperature of the run, for U_T
+Bcelsius celsius 0 v=temper
+
+* The outputs' sources start at 0 V, and the control block sets them from the values below.
 
 .control
-* read U_T and VDD
+* copy ratios, and each output's range and nominal voltage (the sinks' in U_T)
+set tail_ratio = 4
+set sink_ratio = 3
+set tail_margin = 0.1
+set tail_offset = 0.25
+set sink_low = 4
+set sink_nominal = 5
+set sink_high = 6.5
+
+* read the reference, U_T and VDD
 op
-let thermal = v(ut)
+let reference = @iref[dc]
+set reference = $&reference
+* U_T from ngspice's constants, whose kelvin is -273.15
+let thermal = boltz*(v(celsius) - kelvin)/echarge
 set ut = $&thermal
 let supply = v(vdd)
 set supply = $&supply
 
-* hold the sinks at 5 U_T and read the nominal currents
-let nominal = 5*$ut
-alter vsink1 dc = nominal
-alter vsink2 dc = nominal
+* hold each output at nominal and read the currents
+let tail = $supply/2 + $tail_offset
+let sink = $sink_nominal*$ut
+alter vtail dc = tail
+alter vsink1 dc = sink
+alter vsink2 dc = sink
 op
 let itail_na = i(vtail)*1e9
 let isink1_na = -i(vsink1)*1e9
@@ -67,31 +83,31 @@ echo isink1_na = $&isink1_na
 echo isink2_na = $&isink2_na
 echo idd_na = $&idd_na
 
-* sweep itail from 0.1 V to VDD - 0.1 V, sourced into the pin, ratio 4
-let low = 0.1
-let high = $supply - 0.1
+* sweep itail over its range, sourced into the pin
+let low = $tail_margin
+let high = $supply - $tail_margin
 let step = (high - low)/ceil((high - low)/1m)
 let stop = high + step/2
 set low = $&low
 set step = $&step
 set stop = $&stop
 dc vtail $low $stop $step
-let error = abs(i(vtail)/(4*50n) - 1)*100
+let error = abs(i(vtail)/($tail_ratio*$reference) - 1)*100
 let peak = vecmax(error)
 let place = vecmax(v(itail)*(error ge peak))
 set error1 = $&peak
 set place1 = $&place
 
-* sweep isink1 from 4 U_T to 6.5 U_T, sunk from the pin, ratio 3
-let low = 4*$ut
-let high = 6.5*$ut
+* sweep isink1 over its range, sunk from the pin
+let low = $sink_low*$ut
+let high = $sink_high*$ut
 let step = (high - low)/ceil((high - low)/1m)
 let stop = high + step/2
 set low = $&low
 set step = $&step
 set stop = $&stop
 dc vsink1 $low $stop $step
-let error = abs(-i(vsink1)/(3*50n) - 1)*100
+let error = abs(-i(vsink1)/($sink_ratio*$reference) - 1)*100
 let peak = vecmax(error)
 let place = vecmax(v(isink1)*(error ge peak))
 set error2 = $&peak
@@ -99,7 +115,7 @@ set place2 = $&place
 
 * sweep isink2 over the same range
 dc vsink2 $low $stop $step
-let error = abs(-i(vsink2)/(3*50n) - 1)*100
+let error = abs(-i(vsink2)/($sink_ratio*$reference) - 1)*100
 let peak = vecmax(error)
 let place = vecmax(v(isink2)*(error ge peak))
 set error3 = $&peak
