@@ -14,7 +14,40 @@ Run the tests:
 
     make test
 
-Each command creates the virtual environment `.venv` on first use and installs the package with its test tools. Sign-off prints a verdict on its last line. Only a last line of `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+Each command creates the virtual environment `.venv` on first use and installs the package with its test tools. `make test` prints each test's name and progress lines as the test runs.
+
+Sign-off prints a verdict on its last line. Only a last line of `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is the verdict to expect today, because the core, the top level and the sizer are not built yet.
+
+## The trisub command
+
+The package installs the command `trisub`, which takes one subcommand:
+
+| Subcommand | Result |
+|---|---|
+| `trisub schematic` | writes the xschem schematic `xschem/ota_mirrors.sch` from the sizes in `design/ota_mirrors.toml` |
+| `trisub netlist` | netlists the cells and benches with xschem into `build/netlist/` and `build/benches/` |
+| `trisub layout` | writes the Magic script of `ota_mirrors` and runs Magic to make its GDS |
+| `trisub check-layout` | checks the common-centroid rows and the dummies in the GDS |
+| `trisub sweep` | runs the DC sweep of the mirror network at tt for the design note (`--write` rewrites its record) |
+| `trisub bench NAME` | runs the bench deck `build/benches/NAME.spice` outside sign-off at one corner of the specification (`--corner`, `--netlist`) |
+| `trisub tables` | builds the gm/ID tables of the three devices at every corner into `build/tables` |
+
+DRC is a sign-off check, and `trisub layout` does not run it. While you design, run it on its own:
+
+    signoff run signoff/ota.toml --only drc
+
+## Outputs
+
+| Output | File |
+|---|---|
+| schematic netlist of `ota_mirrors` | `build/netlist/ota_mirrors.spice` |
+| GDS of `ota_mirrors` | `build/layout/ota_mirrors.gds` |
+| extracted netlist, from `signoff extract signoff/ota.toml ota_mirrors` | `build/extracted/ota_mirrors.spice` |
+| extracted netlist that a sign-off run simulates | `build/signoff/ota/netlists/ota_mirrors.spice` |
+| sign-off report (verdict, figures, checks and their items) | `build/signoff/ota/report.json` |
+| gm/ID tables | `build/tables/` |
+
+Generated files go to `build/`. The records in `doc/` that a tool writes on request, such as the sweep record of `trisub sweep --write`, are committed with their generator.
 
 ## Tools
 
@@ -29,7 +62,7 @@ Each command creates the virtual environment `.venv` on first use and installs t
 | SKY130 PDK | models and rules, found through `PDK_ROOT` (sky130A) |
 | GNU make | the build |
 
-xschem writes no netlist unless `$HOME/.xschem` exists, so create that folder on a new machine.
+xschem writes no netlist until the folder `$HOME/.xschem` exists, so `trisub netlist` creates it. Every ngspice run of the project uses its own folder, one thread and a `.spiceinit` with `set ngbehavior=hsa`, as sign-off does.
 
 ## Make targets
 
@@ -39,16 +72,16 @@ xschem writes no netlist unless `$HOME/.xschem` exists, so create that folder on
 | `netlist` | xschem netlists of the cells and benches in `build/netlist/` and `build/benches/` |
 | `layout` | the Magic script and GDS of `ota_mirrors` in `build/layout/` |
 | `check-layout` | the common-centroid and dummy check on the GDS |
+| `tables` | the gm/ID tables in `build/tables/` |
 | `sweep` | the DC sweep of the mirror network at tt for the design note |
-| `signoff` | all of the above, then `signoff run signoff/ota.toml` |
-| `test` | netlists and layout, then the pytest suite |
-
-Every ngspice run of the project uses its own folder, one thread and a `.spiceinit` with `set ngbehavior=hsa`, as sign-off does. All generated files go to `build/`.
+| `signoff` | netlists, layout and layout check, then `signoff run signoff/ota.toml` |
+| `test` | netlists, layout and gm/ID tables, then the pytest suite |
 
 ## Documents
 
 | Document | Contents |
 |---|---|
 | `doc/mirrors.rst` | design note of the mirror network: current plan, hand calculation, sizes, compliance ranges and sweep results |
+| `doc/tables.rst` | the gm/ID tables: what they hold, how to build them and look a value up, accuracy and benchmark |
 | `doc/design_review.rst` | the review findings and the test or run that covers each |
 | `signoff/pending` | every row, cell, bench and fault of the specification that is not built or not met yet |
