@@ -41,7 +41,7 @@ sweep: $(TRISUB)
 	$(TRISUB) sweep
 
 test: netlist layout
-	$(VENV)/bin/python -m pytest -q
+	$(VENV)/bin/python -m pytest -v --capture=tee-sys
 
 clean:
 	rm -rf build
