@@ -4,6 +4,7 @@ PYTHON3 ?= python3.11
 VENV := .venv
 TRISUB := $(VENV)/bin/trisub
 CONFIG := signoff/ota.toml
+TABLES := build/tables/built
 
 .PHONY: all venv tables size schematic netlist layout check-layout signoff characterise datasheet sweep test clean
 
@@ -33,14 +34,21 @@ check-layout: layout
 signoff: netlist layout check-layout
 	signoff run $(CONFIG)
 
+# Build the gm/ID tables once for the table code that made them
+tables: $(TABLES)
+
+$(TABLES): $(TRISUB) trisub/gmid/grid.py trisub/gmid/build.py
+	$(TRISUB) tables
+	touch $@
+
 # Parts that later issues bring
-tables size characterise datasheet:
+size characterise datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 sweep: $(TRISUB)
 	$(TRISUB) sweep
 
-test: netlist layout
+test: netlist layout $(TABLES)
 	$(VENV)/bin/python -m pytest -v --capture=tee-sys
 
 clean:
