@@ -53,7 +53,7 @@ Generated files go to `build/`. The records in `doc/` that a tool writes on requ
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 | the `trisub` package (numpy and the PyPI `klayout` module are installed into `.venv`) |
+| Python 3.11 | the `trisub` package (numpy, matplotlib and the PyPI `klayout` module are installed into `.venv`) |
 | ngspice 45 | DC sweeps and benches |
 | xschem | schematics, symbols and netlists in batch mode |
 | Magic | layout from the generated Tcl script, GDS output |
