@@ -89,7 +89,7 @@ First review
      - Without ``set ngbehavior=hsa`` a device written with nf takes the wrong model bin, and the micro-binned models move with the finger width.
      - Serious
      - Every ngspice run of the project writes a ``.spiceinit`` with ``set ngbehavior=hsa``. Every device of ``ota_mirrors`` is a number of identical unit fingers, drawn the same in schematic and layout. Even with hsa, a device written with nf takes another model bin than its single fingers at the process corners (1.09 at ss, 0.95 at ff, 1.17 at sf and 0.93 at fs for 16 fingers of pfet_01v8_lvt, in ``doc/probes/finger_corners.txt``), while the form W = unit, nf = 1, m = fingers agrees exactly. The schematic therefore writes every device in that form.
-     - ``tests/test_finger_form.py`` holds the drain current of MTP from the schematic and from the extracted layout within 1 % at tt, ss, ff, sf and fs. The table test comes with the sizer.
+     - ``tests/test_finger_form.py`` holds the drain current of MTP from the schematic and from the extracted layout within 1 % at tt, ss, ff, sf and fs. The gm/ID tables are built from single fingers in the schematic's form with hsa (``doc/tables.rst``). ``tests/test_tables.py`` holds 16 fingers of pfet_01v8_lvt written as W = 1, nf = 1, m = 16 at ss85 to 16 times the table's finger within 0.1 %, shows that W = 16, nf = 16 differs by more than 2 % there, and holds the lookup to 22 fresh single-device operating points off the grid within 2 % in id and gm and 5 % in gds. The predict bench comes with the sizer.
 
 Second review
 -------------

@@ -399,7 +399,7 @@ def test_vds_past_the_whole_sweep_fails(built):
 
 @pytest.fixture(scope="module")
 def fresh(built, tmp_path_factory):
-    points = list(check.POINTS) + [check.FINGER_FORM]
+    points = list(check.POINTS) + [check.FINGER_FORM] + list(check.INTERPOLATED)
     print(f"simulating {len(points)} fresh operating points")
     return dict(zip(points, check.compare(points, check.simulate(points, tmp_path_factory.mktemp("fresh")))))
 
@@ -407,6 +407,24 @@ def fresh(built, tmp_path_factory):
 @pytest.mark.parametrize("point", check.POINTS, ids=lambda point: point.label.replace(" ", "_"))
 def test_lookup_against_a_fresh_operating_point(fresh, point):
     row = fresh[point]
+    print(f"{point.label}: " + ", ".join(f"{name} {value:+.3f} %" for name, value in row["errors"].items()))
+    for quantity, limit in check.TOLERANCES.items():
+        assert abs(row["errors"][quantity]) <= limit, quantity
+
+
+# Interpolated lengths that miss the tolerances, kept as listed misses
+INTERPOLATION_MISSES = {
+    check.INTERPOLATED[0]: "nfet_01v8_lvt at L = 3 um lies between the model bins that start at 2 and 4 um, "
+                           "and log-L interpolation gives id 2.4 % and gm 2.0 % low at tt27",
+}
+
+
+@pytest.mark.parametrize("point", [
+    pytest.param(point, marks=pytest.mark.xfail(reason=INTERPOLATION_MISSES[point], strict=True)) if point in INTERPOLATION_MISSES else point
+    for point in check.INTERPOLATED], ids=lambda point: point.label.replace(" ", "_"))
+def test_interpolated_length_against_a_fresh_operating_point(fresh, point):
+    row = fresh[point]
+    assert row["table"].interpolated_l
     print(f"{point.label}: " + ", ".join(f"{name} {value:+.3f} %" for name, value in row["errors"].items()))
     for quantity, limit in check.TOLERANCES.items():
         assert abs(row["errors"][quantity]) <= limit, quantity

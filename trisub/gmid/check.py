@@ -57,6 +57,14 @@ POINTS = (
     Bias("nfet_03v3_nvt", "ff", -40, 0.7, 0.5, 0.073, 0.955, 0.265),
 )
 
+# Points at lengths between the table's, which the lookup interpolates and flags
+INTERPOLATED = (
+    Bias("nfet_01v8_lvt", "tt", 27, 1, 3, 0.3, 0.3),
+    Bias("nfet_01v8_lvt", "tt", 27, 1, 6, 0.3, 0.3),
+    Bias("pfet_01v8_lvt", "tt", 27, 1, 3, 0.3, 0.3),
+    Bias("pfet_01v8_lvt", "tt", 27, 5, 12, 0.25, 0.4),
+)
+
 # The schematic's form of a multi-finger device at a process corner, on the grid so that only the form differs
 FINGER_FORM = Bias("pfet_01v8_lvt", "ss", 85, 1, 8, 0.3, 0.6, 0.0, fingers=16)
 

@@ -78,9 +78,11 @@ def summary(folder=table.TABLES, runs=build.TABLES / "runs" / "check"):
 
     lines.append(f"[fresh operating points, tolerances id {check.TOLERANCES['id']:g} %, gm {check.TOLERANCES['gm']:g} %, "
                  f"gds {check.TOLERANCES['gds']:g} %; error = table / fresh - 1]")
-    points = list(check.POINTS) + [check.FINGER_FORM]
+    points = list(check.POINTS) + [check.FINGER_FORM] + list(check.INTERPOLATED)
     rows = check.compare(points, check.simulate(points, runs), folder)
     for row in rows:
+        if row["point"] == check.INTERPOLATED[0]:
+            lines += ["", "[fresh operating points at lengths between the table's, interpolated and flagged, same tolerances]"]
         errors = " ".join(f"{quantity} {value:+.2f} %" for quantity, value in row["errors"].items())
         lines.append(f"{row['point'].label}: {errors} {'pass' if row['passed'] else 'MISS'}")
     route, tabled = check.second_route(runs / "slope")
