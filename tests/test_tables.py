@@ -10,7 +10,7 @@ import numpy
 import pytest
 
 from trisub import cli, spice
-from trisub.gmid import build, check, grid, raw, table
+from trisub.gmid import build, check, grid, raw, report, table
 from trisub.gmid.grid import TableError
 
 SLICE = Path(__file__).parent / "cases" / "tables"
@@ -249,6 +249,13 @@ def test_maximum_at_the_last_point():
     for target in (29.99, 22):
         with pytest.raises(TableError, match="under the least"):
             curve.at_gm_id(target)
+
+
+def test_rise_over_the_lowest_50_mv_is_flagged_just_past_two_percent():
+    print("gm/ID at the lowest V_GS 2.1 % and 1.9 % above its value 50 mV higher, and the reverse")
+    for first, flagged in ((30.63, True), (30.57, False)):
+        assert report.rising(stand_in_curve([first, 30.4, 30.3, 30.2, 30.1, 30.0, 29])) is flagged
+    assert not report.rising(stand_in_curve([30.0, 30.1, 30.2, 30.3, 30.4, 30.63, 29]))
 
 
 def test_unphysical_points_are_refused_and_left_out():

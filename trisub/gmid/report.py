@@ -6,7 +6,6 @@ from pathlib import Path
 
 import numpy
 
-from trisub import spice
 from trisub.design import ROOT
 from trisub.gmid import build, check, grid, table
 from trisub.gmid.build import progress
@@ -50,7 +49,7 @@ def unphysical(folder=table.TABLES):
             loaded = table.load(device.name, corner.process, corner.temp, folder)
             count, total = loaded.count_unphysical()
             sizes = [f"{width:g}/{length:g}" for width in loaded.axes["w"] for length in loaded.axes["l"]
-                     if any(loaded.curve(length, width, vds, vsb).gm_id.max(initial=0) > 1 / loaded.thermal_voltage
+                     if any(numpy.nanmax(loaded.curve(length, width, vds, vsb).gm_id, initial=0) > 1 / loaded.thermal_voltage
                             for vds in loaded.axes["vds"] for vsb in loaded.axes["vsb"])] if count else []
             rows.append((device.name, corner.name, count, total, sizes))
     return rows
