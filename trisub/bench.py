@@ -156,11 +156,7 @@ def main(argv):
     parser.add_argument("--netlist", type=Path, default=NETLIST, help="cell netlist (default: the schematic's)")
     args = parser.parse_args(argv)
     progress(f"running {args.name} at {args.corner} on {args.netlist}")
-    try:
-        figures = run(args.name, args.corner, args.netlist)
-    except (BenchError, spice.SpiceError) as error:
-        print(f"error: {error}")
-        return 1
+    figures = run(args.name, args.corner, args.netlist)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     return 0
