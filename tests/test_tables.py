@@ -25,7 +25,7 @@ def built():
     missing = [table.path_of(device, corner.process, corner.temp) for device in grid.DEVICES for corner in grid.CORNERS]
     missing = [path for path in missing if not path.is_file()]
     assert not missing, f"{len(missing)} tables are missing, the first {missing[0]}: run make tables"
-    return table.TABLES
+    return grid.TABLES
 
 
 def rewritten(tmp_path, **changes):

@@ -16,9 +16,8 @@ import numpy
 from trisub import cli, spice
 from trisub.design import ROOT
 from trisub.gmid import grid, raw
-from trisub.gmid.grid import TableError
+from trisub.gmid.grid import TABLES, TableError
 
-TABLES = ROOT / "build" / "tables"
 SLICE = ROOT / "tests" / "cases" / "tables"
 
 # Vector names in the raw file: @m.x<device code>_<w>_<l>_<vsb>.<model>[<quantity>]
@@ -158,24 +157,15 @@ def ngspice_version():
     return match.group(0)
 
 
-def run_ngspice(folder, name):
-    """Run one deck and return ngspice's own peak program size in MB.
+def peak_memory(text, folder):
+    """ngspice's own peak program size in MB, from its rusage.
 
     The resident peak that wait4 reports for a child holds the parent's pages from before the exec,
-    so the figure is taken from ngspice's rusage instead.
+    so the figure is taken from ngspice instead.
     """
-    environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
-    with open(folder / f"{name}.out", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, env=environment)
-    text = (folder / f"{name}.out").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR|Fatal)", line) or "could not find a valid modelname" in line]
-    if done.returncode != 0 or errors:
-        raise TableError(f"ngspice failed in {folder / name}.sp: " + ("; ".join(errors[:3]) or f"exit {done.returncode}")
-                         + f"; see {folder / name}.out")
     size = re.search(r"Maximum ngspice program size =\s*([\d.]+) MB", text)
     if not size:
-        raise TableError(f"ngspice printed no program size in {folder / name}.out")
+        raise TableError(f"ngspice printed no program size in {spice.log(folder, 'tables')}")
     return float(size.group(1))
 
 
@@ -184,12 +174,11 @@ def build_corner(corner, devices, out, sweep, version):
     folder = spice.prepare(out / "runs" / corner.name)
     for old in folder.glob("*.raw"):
         old.unlink()
-    (folder / "tables.sp").write_text(deck(corner, devices, sweep))
     count = sum(len(names(device)) for device in devices)
     points = sweep.points
     progress(f"{corner.name} started: {count} instances, {points} points each")
     started = time.monotonic()
-    peak = run_ngspice(folder, "tables")
+    peak = peak_memory(spice.run(deck(corner, devices, sweep), folder, "tables"), folder)
     spent = time.monotonic() - started
 
     # Read the sweeps, join them along V_GS, then along V_DS

@@ -129,7 +129,7 @@ def simulate(points, folder):
     return [merged[index] for index in range(len(points))]
 
 
-def compare(points, fresh, folder=table.TABLES):
+def compare(points, fresh, folder=grid.TABLES):
     """Each point's table value, fresh value and error in percent, with the verdict against the tolerances."""
     rows = []
     for point, values in zip(points, fresh):

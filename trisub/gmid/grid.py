@@ -4,6 +4,10 @@ import dataclasses
 
 import numpy
 
+from trisub.design import ROOT
+
+TABLES = ROOT / "build" / "tables"
+
 # Operating-point vectors, in the order the tables hold them
 QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdb", "csb", "vth", "vdsat")
 

@@ -8,11 +8,9 @@ from pathlib import Path
 import numpy
 
 from trisub import spice
-from trisub.design import ROOT
 from trisub.gmid import grid
-from trisub.gmid.grid import TableError
+from trisub.gmid.grid import TABLES, TableError
 
-TABLES = ROOT / "build" / "tables"
 AXES = ("w", "l", "vsb", "vds", "vgs")
 FIELDS = ("device", "kind", "process", "temp", "model_file", "section", "ngspice", "spiceinit", "quantities", "data") + AXES
 
