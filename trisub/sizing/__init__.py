@@ -1,0 +1,1 @@
+"""Compensation, prediction and sizing"""
