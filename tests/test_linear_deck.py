@@ -1,0 +1,234 @@
+"""Small-signal model against ngspice"""
+
+import dataclasses
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+from trisub import spice
+from trisub.sizing import equations, linear_deck, prediction
+from trisub.sizing.prediction import PredictionError
+
+CASES = Path(__file__).parent / "cases" / "prediction"
+POINT = CASES / "design_point.toml"
+PATCH = CASES / "mirror_zero_dropped.patch"
+GAIN_TOLERANCE_DB = 0.1
+GBW_TOLERANCE_PCT = 1.0
+
+GOOD_OUTPUT = """gain_db             =  1.215836e+02
+gbw_hz              =  4.206560e+05
+ugf_hz              =  3.612343e+05
+pm_deg              =  5.417803e+01
+"""
+
+
+def show(label, figures):
+    print(f"  {label:<10}" + "  ".join(f"{name} = {figures[name]:.6g}" for name in linear_deck.FIGURES))
+
+
+def figures_of(predicted):
+    return {name: getattr(predicted, name) for name in linear_deck.FIGURES}
+
+
+def simulated_point(stage, cc, rc):
+    print(f"simulating {stage.name} in ngspice")
+    return linear_deck.simulate(stage, cc, rc, linear_deck.FOLDER / stage.name)
+
+
+def held(stage, cc, rc, simulated):
+    """Print the model's and ngspice's figures and hold every one to its limit."""
+    predicted = prediction.predict(stage, cc, rc)
+    errors = linear_deck.compare(predicted, simulated)
+    show("model", figures_of(predicted))
+    show("ngspice", simulated)
+    print("  errors    " + "  ".join(f"{name} = {value:.3g}" for name, value in errors.items()))
+    assert linear_deck.agrees(errors)
+    assert abs(predicted.gain_db - simulated["gain_db"]) <= GAIN_TOLERANCE_DB
+    assert abs(errors["gbw_pct"]) <= GBW_TOLERANCE_PCT
+
+
+@pytest.fixture(scope="module")
+def point():
+    return linear_deck.load_point(POINT)
+
+
+@pytest.fixture(scope="module")
+def simulated(point):
+    return simulated_point(*point)
+
+
+def write(tmp_path, text):
+    path = tmp_path / "point.toml"
+    path.write_text(text)
+    return path
+
+
+# ---------------------------------------------------------------- model against ngspice
+
+
+def test_design_point_agrees(point, simulated):
+    print(f"holding the model to ngspice at {point[0].name}")
+    held(*point, simulated)
+
+
+@pytest.mark.parametrize("changes", [
+    dict(mirror_pole=None, name="design_point_no_mirror"),
+    dict(cc_scale=1.1, rc_scale=0.9, name="design_point_scaled"),
+], ids=["no_mirror", "scaled"])
+def test_other_point_agrees(point, changes):
+    stage, cc, rc = point
+    stage = dataclasses.replace(stage, **changes)
+    held(stage, cc, rc, simulated_point(stage, cc, rc))
+
+
+def test_gain_below_unity_fails_in_ngspice(point):
+    stage, cc, rc = point
+    stage = dataclasses.replace(stage, gm1=1e-13, name="gain_below_unity")
+    with pytest.raises(spice.SpiceError, match="ugf_hz"):
+        simulated_point(stage, cc, rc)
+
+
+def test_dropped_mirror_zero_disagrees(tmp_path, point, simulated):
+    print(f"applying {PATCH.name} to a copy of prediction.py")
+    copy = tmp_path / "prediction.py"
+    text = Path(prediction.__file__).read_text()
+
+    # Replace each hunk's old lines with its new lines
+    hunks = PATCH.read_text().split("\n@@")[1:]
+    assert hunks, f"{PATCH.name} holds no hunk"
+    for hunk in hunks:
+        lines = hunk.split("\n")[1:]
+        old = "".join(line[1:] + "\n" for line in lines if line[:1] in (" ", "-"))
+        new = "".join(line[1:] + "\n" for line in lines if line[:1] in (" ", "+"))
+        assert text.count(old) == 1, f"a hunk of {PATCH.name} does not match prediction.py once"
+        text = text.replace(old, new)
+    copy.write_text(text)
+
+    # Import the copy under its own name
+    spec = importlib.util.spec_from_file_location(f"prediction_mirror_zero_dropped_{id(tmp_path)}", copy)
+    patched = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(patched)
+    stage, cc, rc = point
+    predicted = patched.predict(patched.Stage(**dataclasses.asdict(stage)), cc, rc)
+    errors = linear_deck.compare(predicted, simulated)
+    show("patched", figures_of(predicted))
+    show("ngspice", simulated)
+    print(f"  ugf_pct = {errors['ugf_pct']:.3g}  pm_deg = {errors['pm_deg']:.3g}")
+    assert not linear_deck.agrees(errors)
+
+
+# ---------------------------------------------------------------- the limits
+
+
+@pytest.mark.parametrize("ugf_pct, pm_deg, expected", [
+    (0.999, 0.0, True), (-0.999, 0.0, True), (1.0, 0.0, True), (-1.0, 0.0, True),
+    (1.001, 0.0, False), (-1.001, 0.0, False),
+    (0.0, 0.499, True), (0.0, -0.499, True), (0.0, 0.5, True), (0.0, -0.5, True),
+    (0.0, 0.501, False), (0.0, -0.501, False),
+    (0.999, -0.499, True), (-1.001, 0.499, False), (0.999, -0.501, False),
+    (math.nan, 0.0, False), (0.0, math.nan, False),
+])
+def test_agrees_at_its_limits(ugf_pct, pm_deg, expected):
+    print(f"UGF error {ugf_pct} %, phase margin difference {pm_deg} deg")
+    assert linear_deck.agrees({"ugf_pct": ugf_pct, "pm_deg": pm_deg, "gain_pct": 0.0, "gbw_pct": 0.0}) is expected
+
+
+def test_compare_signs():
+    print("a prediction above ngspice gives positive errors, one below negative")
+    stage, cc, rc = linear_deck.load_point(POINT)
+    predicted = prediction.predict(stage, cc, rc)
+    low = {"gain_db": predicted.gain_db - 1, "gbw_hz": predicted.gbw_hz * 0.9,
+           "ugf_hz": predicted.ugf_hz * 0.9, "pm_deg": predicted.pm_deg - 2}
+    high = {"gain_db": predicted.gain_db + 1, "gbw_hz": predicted.gbw_hz * 1.1,
+            "ugf_hz": predicted.ugf_hz * 1.1, "pm_deg": predicted.pm_deg + 2}
+    below, above = linear_deck.compare(predicted, low), linear_deck.compare(predicted, high)
+    assert below["ugf_pct"] == pytest.approx(100 / 0.9 - 100) and above["ugf_pct"] == pytest.approx(100 / 1.1 - 100)
+    assert below["pm_deg"] == pytest.approx(2) and above["pm_deg"] == pytest.approx(-2)
+    assert below["gain_pct"] > 0 > above["gain_pct"] and below["gbw_pct"] > 0 > above["gbw_pct"]
+
+
+# ---------------------------------------------------------------- reading ngspice
+
+
+def test_read_takes_all_four():
+    print("reading the four figures")
+    assert linear_deck.read(GOOD_OUTPUT) == {"gain_db": 121.5836, "gbw_hz": 420656.0, "ugf_hz": 361234.3, "pm_deg": 54.17803}
+
+
+def test_missing_figure_fails():
+    print("an output without pm_deg")
+    text = "".join(line + "\n" for line in GOOD_OUTPUT.splitlines() if not line.startswith("pm_deg"))
+    with pytest.raises(PredictionError, match="no pm_deg"):
+        linear_deck.read(text)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("pm_deg              =  5.41x803e+01", "garbled pm_deg"),
+    ("pm_deg              =", "garbled pm_deg"),
+    ("ugf_hz              =  nan", "garbled ugf_hz"),
+    ("gbw_hz              =  1e999", "gbw_hz = inf"),
+])
+def test_garbled_figure_fails(line, message):
+    print(f"an output with {line.split()[0]} given as {line.split('=')[1].strip()!r}")
+    with pytest.raises(PredictionError, match=message):
+        linear_deck.read(GOOD_OUTPUT + line + "\n")
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch, point):
+    print("a run with no ngspice on PATH")
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(PredictionError, match="ngspice cannot be started"):
+        linear_deck.simulate(*point, tmp_path / "run")
+
+
+# ---------------------------------------------------------------- design point files
+
+
+def test_design_point_loads(point):
+    print(f"loading {POINT.name}")
+    stage, cc, rc = point
+    assert stage.name == "design_point" and stage.mirror_pole == 1e6 and stage.cc_scale == stage.rc_scale == 1
+    assert (stage.gm1, stage.gm2, stage.ca, stage.cl, stage.ro1, stage.ro2) == (2.5e-6, 16e-6, 0.3e-12, 10e-12, 1e9, 30e6)
+    formula = equations.mcpzc(stage.gm1, stage.gm2, stage.cl, stage.ca, 60)
+    assert (cc, rc) == tuple(float(f"{value:.4g}") for value in formula)
+
+
+def test_point_without_mirror_loads(tmp_path):
+    print("a point that leaves out mirror_pole")
+    text = POINT.read_text().replace("mirror_pole = 1e6\n", "")
+    stage, _, _ = linear_deck.load_point(write(tmp_path, text))
+    assert stage.mirror_pole is None
+
+
+def test_missing_point_file_fails(tmp_path):
+    print("a point file that is not there")
+    with pytest.raises(PredictionError, match="absent.toml: cannot be read"):
+        linear_deck.load_point(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("gm2 = 16e-6", "gm2 = 16e-6 =", "is not valid TOML"),
+    ("ro2 = 30e6\n", "", r"\[stage\] has no ro2"),
+    ("rc = 7.256e5", "", r"\[compensation\] has no rc"),
+    ("cl = 10e-12", "cl = 10e-12\ncload = 10e-12", r"\[stage\] has an unknown key cload"),
+    ("rc = 7.256e5", "rc = 7.256e5\nrz = 1", r"\[compensation\] has an unknown key rz"),
+    ("[compensation]", "[bias]\nib = 1\n\n[compensation]", "unknown key bias"),
+    ("gm1 = 2.5e-6", 'gm1 = "2.5e-6"', r"\[stage\] gm1 must be a number, not '2.5e-6'"),
+    ("cc = 9.426e-13", 'cc = "9.426e-13"', r"\[compensation\] cc must be a number"),
+    ("gm1 = 2.5e-6", "gm1 = true", "gm1 must be a number, not True"),
+    ('name = "design_point"', "name = 3", "name must be a string"),
+    ("ca = 0.3e-12", "ca = -0.3e-12", "ca must be a finite number above zero"),
+    ("cc = 9.426e-13", "cc = 0", "cc must be a finite number above zero"),
+])
+def test_bad_point_file_fails(tmp_path, old, new, message):
+    print(f"a point file with {old.strip()!r} replaced by {new.strip()!r}")
+    text = POINT.read_text()
+    assert old in text
+    path = write(tmp_path, text.replace(old, new))
+    with pytest.raises(PredictionError, match=message) as raised:
+        linear_deck.load_point(path)
+    assert str(path) in str(raised.value) and "\n" not in str(raised.value)
