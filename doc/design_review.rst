@@ -29,7 +29,7 @@ First review
      - gm1/(2 pi C_c) is the asymptote, and the unity-gain crossing lies 13 % to 29 % lower, so predicted_gbw fails when the two are compared.
      - Serious
      - The ac bench reports |A(f)| f at 1 kHz after a slope check, apart from ugf_khz. Phase margin is predicted from the full pole-zero model.
-     - Not yet covered. The one-pole test of the ac bench comes with the core, the predict bench with the sizer.
+     - Partly. The small-signal model in ``trisub/sizing/prediction.py`` solves the whole network with its mirror pole and R_c C_A pole, predicts |A(f)| f at 1 kHz after the same slope check, and agrees with an ngspice AC deck of the same network within 0.00002 % in unity-gain frequency and 0.00001 degrees in phase margin (``doc/equations.rst``, ``tests/test_linear_deck.py``). The one-pole test of the ac bench comes with the core, the predict bench with the sizer.
    * - R4
      - Junction leakage and ngspice's gmin set the quasi-floating gate, which moves the output current by up to 53 times with a PMOS pseudo-resistor whose well is at vdd.
      - Serious
@@ -74,7 +74,7 @@ First review
      - The quasi-floating-gate divider cuts gm10 to 0.67 of its value and adds about 0.33 pF at node A, so phase margin falls from 63 to 46 degrees.
      - Serious
      - gm2 = gm9 + k gm10 with k read from the operating point, and C_QFG is sized for k of at least 0.85.
-     - Not yet covered. The loop and predict benches come with the core and the sizer.
+     - Partly. ``second_stage_gm`` takes k from ``qfg_divider``, and ``first_stage_capacitance`` adds C_QFG in series with the QFG node to node A (``trisub/sizing/equations.py``). ``tests/test_prediction.py`` reproduces the review's 63 and 46 degrees with the small-signal model (62.8 and 46.0). The loop and predict benches come with the core and the sizer.
    * - O4
      - The vdd ramp leaves about 0.6 V on the quasi-floating gate, which leaks away in 10 ms at tt and 0.26 s at sf.
      - Moderate

@@ -36,7 +36,7 @@ def transconductance(current, n, v_t):
 
 
 def qfg_divider(c_qfg, c_qfg_node):
-    """k = C_QFG / (C_QFG + C_QFGnode), the share of M10's gate signal that reaches it."""
+    """k = C_QFG / (C_QFG + C_QFGnode), the share of node A's signal that reaches M10's gate."""
     c_qfg, c_qfg_node = checked(c_qfg=c_qfg, c_qfg_node=c_qfg_node)
     return c_qfg / (c_qfg + c_qfg_node)
 
@@ -58,10 +58,7 @@ def second_stage_gm(gm9, gm10=None, k=1.0):
 def second_stage_current(i_branch, output_class):
     """I_2 of the current form: the output branch's current, twice it for the class-AB stage (Section 5.2)."""
     (i_branch,) = checked(i_branch=i_branch)
-    factors = {"A": 1, "AB": 2}
-    if output_class not in factors:
-        raise EquationError(f"output class must be A or AB, not {output_class!r}")
-    return factors[output_class] * i_branch
+    return alpha_of(output_class) * i_branch
 
 
 def first_stage_capacitance(c_db6, c_db8, c_gg9, c_qfg=None, c_qfg_node=None):
@@ -215,6 +212,7 @@ def mean_slew(rise, fall):
 # FOM expressions of Table XVI; ratio is g_m1/g_m2 (57a to 60a) or I_1/I_2 (57b to 60b), alpha 1 for class A and 2 for class AB
 
 def alpha_of(output_class):
+    """1 for the class-A stage, 2 for the class-AB stage."""
     factors = {"A": 1, "AB": 2}
     if output_class not in factors:
         raise EquationError(f"output class must be A or AB, not {output_class!r}")

@@ -195,16 +195,21 @@ def unity_gain(stage, cc, rc):
     return ugf, 180 + math.degrees(phases[-1])
 
 
+def gain_bandwidth(stage, cc, rc):
+    """(|A(f)| f, slope in dB per decade) at GBW_FREQUENCY, the slope over a tenth of a decade around it."""
+    low, at, high = numpy.abs(response(stage, cc, rc, GBW_FREQUENCY * numpy.array([10 ** -0.05, 1, 10 ** 0.05])))
+    return float(at * GBW_FREQUENCY), 20 * math.log10(high / low) / 0.1
+
+
 def predict(stage, cc, rc):
     """DC gain, the ac bench's gain-bandwidth product, the unity-gain frequency, phase margin, poles and zeros."""
     ugf, pm = unity_gain(stage, cc, rc)
-    low, at, high = numpy.abs(response(stage, cc, rc, GBW_FREQUENCY * numpy.array([10 ** -0.05, 1, 10 ** 0.05])))
-    slope = 20 * math.log10(high / low) / 0.1
+    gbw, slope = gain_bandwidth(stage, cc, rc)
     if abs(slope + 20) > SLOPE_TOLERANCE:
         raise PredictionError(f"{stage.name}: the gain falls {slope:.2f} dB per decade at {GBW_FREQUENCY:g} Hz, "
                               f"not -20, so |A(f)| f is no gain-bandwidth product there")
     poles, zeros = roots(stage, cc, rc)
-    return Prediction(stage.name, float(dc_gain(stage, cc, rc)), float(at * GBW_FREQUENCY), slope, ugf, pm, poles, zeros)
+    return Prediction(stage.name, dc_gain(stage, cc, rc), gbw, slope, ugf, pm, poles, zeros)
 
 
 def worst(predictions):

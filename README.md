@@ -31,6 +31,7 @@ The package installs the command `trisub`, which takes one subcommand:
 | `trisub sweep` | runs the DC sweep of the mirror network at tt for the design note (`--write` rewrites its record) |
 | `trisub bench NAME` | runs the bench deck `build/benches/NAME.spice` outside sign-off at one corner of the specification (`--corner`, `--netlist`) |
 | `trisub tables` | builds the gm/ID tables of the three devices at every corner into `build/tables` |
+| `trisub compensation` | compares the compensation equations with the thesis's worked example (`--example FILE`), or the small-signal prediction with ngspice at a design point (`--check FILE`). `--out FILE` writes the record to a file |
 
 DRC is a sign-off check, and `trisub layout` does not run it. While you design, run it on its own:
 
@@ -54,13 +55,14 @@ Generated files go to `build/`. The records in `doc/` that a tool writes on requ
 | Tool | Used for |
 |---|---|
 | Python 3.11 | the `trisub` package (numpy, matplotlib and the PyPI `klayout` module are installed into `.venv`) |
-| ngspice 45 | DC sweeps and benches |
+| ngspice 45 | DC sweeps, benches and the AC check of the small-signal model |
 | xschem | schematics, symbols and netlists in batch mode |
 | Magic | layout from the generated Tcl script, GDS output |
 | KLayout (Python module) | the project's own layout check |
 | signoff | the sign-off: DRC, LVS, extraction, benches at 15 corners, the lock |
 | SKY130 PDK | models and rules, found through `PDK_ROOT` (sky130A) |
 | GNU make | the build |
+| GNU patch | the deliberate test bugs that the tests apply to copies of the code |
 
 xschem writes no netlist until the folder `$HOME/.xschem` exists, so `trisub netlist` creates it. Every ngspice run of the project uses its own folder, one thread and a `.spiceinit` with `set ngbehavior=hsa`, as sign-off does.
 
@@ -83,5 +85,6 @@ xschem writes no netlist until the folder `$HOME/.xschem` exists, so `trisub net
 |---|---|
 | `doc/mirrors.rst` | design note of the mirror network: current plan, hand calculation, sizes, compliance ranges and sweep results |
 | `doc/tables.rst` | the gm/ID tables: what they hold, how to build them and look a value up, accuracy and benchmark |
+| `doc/equations.rst` | the compensation equations, the thesis's worked example beside them, and the small-signal prediction against ngspice |
 | `doc/design_review.rst` | the review findings and the test or run that covers each |
 | `signoff/pending` | every row, cell, bench and fault of the specification that is not built or not met yet |
