@@ -74,36 +74,191 @@ The current form of Table XV needs currents that the thesis does not give. The c
    :header-rows: 1
 
    * - Scheme
-     - Class A, thesis
-     - Class A, computed
-     - Class AB, thesis
-     - Class AB, computed
+     - Class
+     - Value
+     - Thesis
+     - Computed
+     - Difference
+     - Within rounding
    * - MCNR
-     - 11.39 pF, 41.43 kOhm
-     - 11.394 pF, 41.425 kOhm
-     - 5.61 pF, 20.39 kOhm
-     - 5.609 pF, 20.392 kOhm
+     - A
+     - C_c
+     - 11.39 pF
+     - 11.3939 pF
+     - +0.03 %
+     - yes
+   * - MCNR
+     - A
+     - R_c
+     - 41.43 kOhm
+     - 41.425 kOhm
+     - -0.01 %
+     - yes
    * - MCPZC
-     - 1.97 pF, 885 kOhm
-     - 1.96495 pF, 884.7 kOhm
-     - 1.37 pF, 616 kOhm
-     - 1.369 pF, 616.3 kOhm
+     - A
+     - C_c
+     - 1.97 pF
+     - 1.96495 pF
+     - -0.26 %
+     - yes
+   * - MCPZC
+     - A
+     - R_c
+     - 885 kOhm
+     - 884.704 kOhm
+     - -0.03 %
+     - yes
    * - VBC
-     - 1.92 pF, 1.16 uA/V
-     - 1.918 pF, 1.158 uA/V
-     - 1.35 pF, 1.65 uA/V
-     - 1.346 pF, 1.650 uA/V
+     - A
+     - C_c
+     - 1.92 pF
+     - 1.9184 pF
+     - -0.08 %
+     - yes
+   * - VBC
+     - A
+     - g_mVB
+     - 1.16 uA/V
+     - 1.15775 uA/V
+     - -0.19 %
+     - yes
    * - CBC
-     - 1.61 pF, 8.39 uA/V
-     - 1.60486 pF, 8.394 uA/V
-     - 1.13 pF, 8.39 uA/V
-     - 1.127 pF, 8.394 uA/V
+     - A
+     - C_c
+     - 1.61 pF
+     - 1.60486 pF
+     - -0.32 %
+     - yes
+   * - CBC
+     - A
+     - g_mCB
+     - 8.39 uA/V
+     - 8.3941 uA/V
+     - +0.05 %
+     - yes
+   * - MCNR
+     - AB
+     - C_c
+     - 5.61 pF
+     - 5.60868 pF
+     - -0.02 %
+     - yes
+   * - MCNR
+     - AB
+     - R_c
+     - 20.39 kOhm
+     - 20.3915 kOhm
+     - +0.01 %
+     - yes
+   * - MCPZC
+     - AB
+     - C_c
+     - 1.37 pF
+     - 1.36879 pF
+     - -0.09 %
+     - yes
+   * - MCPZC
+     - AB
+     - R_c
+     - 616 kOhm
+     - 616.289 kOhm
+     - +0.05 %
+     - yes
+   * - VBC
+     - AB
+     - C_c
+     - 1.35 pF
+     - 1.34596 pF
+     - -0.30 %
+     - yes
+   * - VBC
+     - AB
+     - g_mVB
+     - 1.65 uA/V
+     - 1.65014 uA/V
+     - +0.01 %
+     - yes
+   * - CBC
+     - AB
+     - C_c
+     - 1.13 pF
+     - 1.12717 pF
+     - -0.25 %
+     - yes
+   * - CBC
+     - AB
+     - g_mCB
+     - 8.39 uA/V
+     - 8.3941 uA/V
+     - +0.05 %
+     - yes
 
-The computed values above are those at the printed inputs. Two of them, the class-A MCPZC and CBC C_c, round to 1.96 pF and 1.60 pF at exactly the printed inputs, and they lie within the table's rounding once Table XIV's own rounding is taken in. In all, 71 of the 72 values of Tables XV, XVII and XIX agree. The largest difference among them is -0.32 % (class-A CBC C_c).
+.. list-table:: Table XVII, GBW by equation (48) from the design currents
+   :header-rows: 1
+
+   * - Scheme
+     - Class
+     - Thesis
+     - Computed
+     - Difference
+     - Within rounding
+   * - MCNR
+     - A
+     - 58.90 kHz
+     - 58.903 kHz
+     - +0.005 %
+     - yes
+   * - MCPZC
+     - A
+     - 326.55 kHz
+     - 326.546 kHz
+     - -0.001 %
+     - yes
+   * - VBC
+     - A
+     - 334.11 kHz
+     - 334.110 kHz
+     - +0.000 %
+     - yes
+   * - CBC
+     - A
+     - 399.36 kHz
+     - 399.365 kHz
+     - +0.001 %
+     - yes
+   * - MCNR
+     - AB
+     - 117.81 kHz
+     - 117.805 kHz
+     - -0.004 %
+     - yes
+   * - MCPZC
+     - AB
+     - 464.91 kHz
+     - 464.913 kHz
+     - +0.001 %
+     - yes
+   * - VBC
+     - AB
+     - 472.50 kHz
+     - 472.503 kHz
+     - +0.001 %
+     - yes
+   * - CBC
+     - AB
+     - 564.21 kHz
+     - 564.211 kHz
+     - +0.000 %
+     - yes
+
+The computed values above are those at the printed inputs. Two of them, the class-A MCPZC and CBC C_c, round to 1.96 pF and 1.60 pF at exactly the printed inputs, and they lie within the table's rounding once Table XIV's own rounding is taken in. In all, 71 of the 72 values of Tables XV, XVII and XIX agree. The largest difference among them is -0.32 % (class-A CBC C_c). The whole comparison, with the three FOM_S rows of Table XVII and the figures of merit of Table XIX, is the record below.
 
 One value cannot be recomputed. Table XVII gives FOM_S by equation (49) for the class-AB VBC as 623 MHz pF/(mA/V), while the module gives 606.78. The thesis's script in Appendix E takes g_mVB from the class-A g_m2 in the class-AB stage (0.83 uA/V), while Table XV and the expression of Table XVI take the class-AB g_m2 (1.65 uA/V). The row of Table XVII that uses the expression of Table XVI gives 607, as the module does. This value stands as a listed miss in ``tests/test_equations.py`` and as a comment line in ``signoff/pending``.
 
 The FOM_L of equation (54) has no theoretical value in the thesis. It is compared with the four class-A amplifiers of Table XIX instead, from their printed slew rates and supply currents, and all four agree within the rounding of those figures.
+
+.. literalinclude:: equations_example.txt
+   :language: text
 
 The prediction
 --------------
