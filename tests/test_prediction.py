@@ -160,6 +160,13 @@ def slope_limit():
     return upper
 
 
+def test_sweep_that_starts_above_the_crossing_is_refused(monkeypatch):
+    print("a frequency range that starts where |A| is already below unity")
+    monkeypatch.setattr(prediction, "frequency_range", lambda *arguments: (1e7, 1e10))
+    with pytest.raises(PredictionError, match="below unity already"):
+        prediction.unity_gain(FAR, FAR_CC, FAR_RC)
+
+
 @pytest.mark.parametrize("factor, refused", [(1.02, False), (0.98, True)])
 def test_gbw_refused_just_past_the_slope_limit(factor, refused):
     stage = replace(FAR, ro1=slope_limit() * factor, name=f"{factor} of the slope limit")

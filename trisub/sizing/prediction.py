@@ -167,8 +167,9 @@ def frequency_range(stage, cc, rc):
 
 def unity_gain(stage, cc, rc):
     """(unity-gain frequency in Hz, phase margin in degrees), from the first downward crossing of |A| = 1."""
-    if dc_gain(stage, cc, rc) <= 1:
-        raise PredictionError(f"{stage.name}: a DC gain of {dc_gain(stage, cc, rc):.3g} never crosses unity")
+    gain = dc_gain(stage, cc, rc)
+    if gain <= 1:
+        raise PredictionError(f"{stage.name}: a DC gain of {gain:.3g} never crosses unity")
     low, high = frequency_range(stage, cc, rc)
     decades = math.log10(high / low)
     frequencies = numpy.logspace(math.log10(low), math.log10(high), int(decades * POINTS_PER_DECADE) + 1)
@@ -177,6 +178,8 @@ def unity_gain(stage, cc, rc):
     if not len(below):
         raise PredictionError(f"{stage.name}: |A| stays above unity up to {high:.3g} Hz")
     index = int(below[0])
+    if index == 0:
+        raise PredictionError(f"{stage.name}: |A| is below unity already at {low:.3g} Hz")
 
     # Bisect the crossing on a log scale
     lower, upper = math.log10(frequencies[index - 1]), math.log10(frequencies[index])
