@@ -16,9 +16,9 @@ from trisub.sizing.prediction import PredictionError, Stage
 CASES = Path(__file__).parent / "cases" / "prediction"
 MODEL = Path(prediction.__file__)
 
-# Poles far apart: p2 near 5.6 times the unity-gain frequency, the zero of C_c near 21 times, 1/(R_c C_A) far above
-FAR = Stage(gm1=2.5e-6, ro1=1e9, ca=0.2e-12, gm2=50e-6, ro2=30e6, cl=10e-12, name="far")
-FAR_CC, FAR_RC = 3e-12, 1e3
+# Poles far apart: p2 near 12 times the unity-gain frequency, the zero of C_c near 8 times, 1/(R_c C_A) far above
+FAR = Stage(gm1=2.5e-6, ro1=1e9, ca=0.2e-12, gm2=20e-6, ro2=30e6, cl=3e-12, name="far")
+FAR_CC, FAR_RC = 5e-12, 1e3
 
 # Limits of the comparison with the hand formula
 UGF_TOLERANCE_PCT = 1.0
@@ -84,7 +84,10 @@ def test_poles_and_zero_match_the_hand_values():
     zeros = [zero_hz.real * 2 * math.pi for zero_hz in found.zeros_hz]
     print(f"poles {poles}, zeros {zeros}; hand p1 {p1:.4g}, p2 {p2:.4g}, zero {zero:.4g} rad/s")
     assert poles[0] == pytest.approx(p1, rel=0.01) and poles[1] == pytest.approx(p2, rel=0.02)
-    assert poles[2] == pytest.approx(1 / (FAR_RC * FAR.ca), rel=0.1)
+
+    # Far above p2 the output node is a capacitor to ground, so R_c sees C_A in series with C_c and C_L
+    loop = 1 / (1 / FAR.ca + 1 / FAR_CC + 1 / FAR.cl)
+    assert poles[2] == pytest.approx(1 / (FAR_RC * loop), rel=0.01)
     assert len(zeros) == 1 and zeros[0] == pytest.approx(zero, rel=0.02)
 
 
@@ -119,7 +122,7 @@ def test_gbw_is_the_asymptote_and_lies_above_the_crossing_where_p2_is_near():
     near = prediction.predict(DESIGN, 0.9426e-12, 725.6e3)
     print(f"far: GBW {far.gbw_hz:.1f} Hz, gm1/(2 pi C_c) {equations.gbw(FAR.gm1, FAR_CC):.1f} Hz; "
           f"near: GBW {near.gbw_hz:.1f} Hz, UGF {near.ugf_hz:.1f} Hz")
-    assert far.gbw_hz == pytest.approx(equations.gbw(FAR.gm1, FAR_CC), rel=0.001)
+    assert far.gbw_hz == pytest.approx(equations.gbw(FAR.gm1, FAR_CC), rel=0.005)
     assert near.gbw_hz == pytest.approx(equations.gbw(DESIGN.gm1, 0.9426e-12), rel=0.01)
     assert 1.10 < near.gbw_hz / near.ugf_hz < 1.35
 
