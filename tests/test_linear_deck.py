@@ -1,7 +1,6 @@
 """Small-signal model against ngspice"""
 
 import dataclasses
-import importlib.util
 import math
 from pathlib import Path
 
@@ -90,26 +89,9 @@ def test_gain_below_unity_fails_in_ngspice(point):
         simulated_point(stage, cc, rc)
 
 
-def test_dropped_mirror_zero_disagrees(tmp_path, point, simulated):
+def test_dropped_mirror_zero_disagrees(planted, point, simulated):
     print(f"applying {PATCH.name} to a copy of prediction.py")
-    copy = tmp_path / "prediction.py"
-    text = Path(prediction.__file__).read_text()
-
-    # Replace each hunk's old lines with its new lines
-    hunks = PATCH.read_text().split("\n@@")[1:]
-    assert hunks, f"{PATCH.name} holds no hunk"
-    for hunk in hunks:
-        lines = hunk.split("\n")[1:]
-        old = "".join(line[1:] + "\n" for line in lines if line[:1] in (" ", "-"))
-        new = "".join(line[1:] + "\n" for line in lines if line[:1] in (" ", "+"))
-        assert text.count(old) == 1, f"a hunk of {PATCH.name} does not match prediction.py once"
-        text = text.replace(old, new)
-    copy.write_text(text)
-
-    # Import the copy under its own name
-    spec = importlib.util.spec_from_file_location(f"prediction_mirror_zero_dropped_{id(tmp_path)}", copy)
-    patched = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(patched)
+    patched = planted(PATCH.name)
     stage, cc, rc = point
     predicted = patched.predict(patched.Stage(**dataclasses.asdict(stage)), cc, rc)
     errors = linear_deck.compare(predicted, simulated)

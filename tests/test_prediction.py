@@ -1,11 +1,7 @@
 """Small-signal prediction tests"""
 
-import importlib.util
 import math
-import shutil
-import subprocess
 from dataclasses import replace
-from pathlib import Path
 
 import numpy
 import pytest
@@ -13,8 +9,6 @@ import pytest
 from trisub.sizing import equations, prediction
 from trisub.sizing.prediction import PredictionError, Stage
 
-CASES = Path(__file__).parent / "cases" / "prediction"
-MODEL = Path(prediction.__file__)
 
 # Poles far apart: p2 near 12 times the unity-gain frequency, the zero of C_c near 8 times, 1/(R_c C_A) far above
 FAR = Stage(gm1=2.5e-6, ro1=1e9, ca=0.2e-12, gm2=20e-6, ro2=30e6, cl=3e-12, name="far")
@@ -39,19 +33,6 @@ def against_hand(model, stage, cc, rc):
     return 100 * (found.ugf_hz / ugf - 1), found.pm_deg - pm
 
 
-def patched(tmp_path, name):
-    """A copy of the model with one deliberate test bug applied, imported under its own name."""
-    assert shutil.which("patch"), "patch is needed to plant the test bug"
-    copy = tmp_path / "trisub" / "sizing"
-    copy.mkdir(parents=True)
-    shutil.copy(MODEL, copy / "prediction.py")
-    subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(CASES / name)], check=True, capture_output=True)
-    spec = importlib.util.spec_from_file_location(f"planted_{name.split('.')[0]}", copy / "prediction.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 # ---------------------------------------------------------------- the hand formula, poles far apart
 
 
@@ -61,9 +42,9 @@ def test_model_agrees_with_the_two_pole_hand_formula():
 
 
 @pytest.mark.parametrize("bug", ["zero_half_plane.patch", "pole_left_out.patch"])
-def test_planted_model_bug_fails_the_hand_comparison(tmp_path, bug):
+def test_planted_model_bug_fails_the_hand_comparison(planted, bug):
     print(f"applying the deliberate test bug {bug}")
-    ugf_error, pm_difference = against_hand(patched(tmp_path, bug), FAR, FAR_CC, FAR_RC)
+    ugf_error, pm_difference = against_hand(planted(bug), FAR, FAR_CC, FAR_RC)
     assert abs(ugf_error) > UGF_TOLERANCE_PCT or abs(pm_difference) > PM_TOLERANCE_DEG
 
 

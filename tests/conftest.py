@@ -1,0 +1,29 @@
+"""Shared test fixtures"""
+
+import importlib.util
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from trisub.sizing import prediction
+
+CASES = Path(__file__).parent / "cases" / "prediction"
+
+
+@pytest.fixture
+def planted(tmp_path):
+    """Apply one deliberate test bug from tests/cases/prediction to a copy of the model and import the copy."""
+    def apply(name):
+        assert shutil.which("patch"), "patch is needed to plant the test bug"
+        copy = tmp_path / "trisub" / "sizing"
+        copy.mkdir(parents=True)
+        shutil.copy(prediction.__file__, copy / "prediction.py")
+        subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(CASES / name)], check=True, capture_output=True)
+        spec = importlib.util.spec_from_file_location(f"planted_{Path(name).stem}", copy / "prediction.py")
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        return module
+
+    return apply
