@@ -18,10 +18,11 @@ $(TRISUB): pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-# Write the committed schematic from the sizes
+# Write the committed schematics of ota_mirrors, ota_core and ota, and the symbols of ota_core and ota, from the sizes
 schematic: $(TRISUB)
 	$(TRISUB) schematic
 
+# Netlist the three cells into build/netlist and the benches into build/benches
 netlist: $(TRISUB)
 	$(TRISUB) netlist
 

@@ -8,6 +8,8 @@ import pytest
 from trisub import cli, design, netlist, schematic
 
 TABLES = Path(__file__).parent / "cases" / "mirror_bench" / "tables"
+CORE = Path(__file__).parent / "cases" / "netlist" / "ota_core.toml"
+GENERATED = ["ota_mirrors.sch", "ota_core.sch", "ota_core.sym", "ota.sym", "ota.sch"]
 
 
 def instances(text):
@@ -26,9 +28,115 @@ def test_committed_schematic_is_current():
     assert committed == written, "xschem/ota_mirrors.sch is stale: run trisub schematic and commit it"
 
 
-def test_header_names_its_source():
-    lines = schematic.SCHEMATIC.read_text().splitlines()
-    assert any(line.startswith("T {Written by trisub schematic from design/ota_mirrors.toml") for line in lines[:10])
+def test_committed_files_are_current(tmp_path):
+    written = schematic.write_all(folder=tmp_path)
+    assert [path.name for path in written] == [*GENERATED, "ota_mirrors.sym"]
+    for path in written:
+        print(f"comparing xschem/{path.name} with the writer's output")
+        assert (schematic.XSCHEM / path.name).read_text() == path.read_text(), f"xschem/{path.name} is stale: run trisub schematic and commit it"
+
+
+@pytest.mark.parametrize("name, source", [
+    ("ota_mirrors.sch", "design/ota_mirrors.toml"),
+    ("ota_core.sch", "design/ota_core.toml"),
+    ("ota_core.sym", "design/ota_core.toml"),
+    ("ota.sym", "design/ota_mirrors.toml and design/ota_core.toml"),
+    ("ota.sch", "design/ota_mirrors.toml and design/ota_core.toml"),
+])
+def test_header_names_its_source(name, source):
+    texts = [line for line in (schematic.XSCHEM / name).read_text().splitlines() if line.startswith("T {")]
+    print(f"{name}: {texts[0]}")
+    assert texts[0].startswith(f"T {{Written by trisub schematic from {source}.")
+
+
+def test_core_has_every_size():
+    cell = design.load_core()
+    placed = instances((schematic.XSCHEM / "ota_core.sch").read_text())
+    for device in cell.devices:
+        print(f"checking {device.name}")
+        symbol, attributes = placed[device.name]
+        assert symbol == f"sky130_fd_pr/{device.unit.model}.sym"
+        assert (float(attributes["W"]), float(attributes["L"]), attributes["nf"], int(attributes["mult"])) == (
+            pytest.approx(device.unit.w), pytest.approx(device.unit.l), "1", device.fingers)
+    for capacitor in cell.capacitors:
+        print(f"checking {capacitor.name}")
+        symbol, attributes = placed[capacitor.name]
+        assert symbol == "sky130_fd_pr/cap_mim_m3_1.sym"
+        assert (float(attributes["W"]), float(attributes["L"]), attributes["MF"]) == (pytest.approx(capacitor.w), pytest.approx(capacitor.l), "1")
+    for resistor in cell.resistors:
+        print(f"checking {resistor.name}")
+        symbol, attributes = placed[resistor.name]
+        assert symbol == "sky130_fd_pr/res_xhigh_po_0p35.sym"
+        assert (float(attributes["L"]), attributes["mult"]) == (pytest.approx(resistor.l), "1")
+    kit = {name for name, (symbol, _) in placed.items() if symbol.startswith("sky130_fd_pr/")}
+    assert kit == {element.name for element in cell.elements()}
+
+
+@pytest.mark.parametrize("name", ["ota_core.sym", "ota.sym"])
+def test_symbol_pins_in_port_order(name):
+    ports = design.load_core().ports if name == "ota_core.sym" else ["vdd", "vss", "inp", "inn", "out", "ibias"]
+    text = (schematic.XSCHEM / name).read_text()
+    print(f"{name}: pins {' '.join(schematic.pins_of(text))}")
+    assert list(schematic.pins_of(text)) == ports
+    assert 'K {type=subcircuit\nformat="@name @pinlist @symname"' in text
+
+
+def test_symbol_matches_the_drawn_one():
+    mirrors = design.load()
+    drawn = (schematic.XSCHEM / "ota_mirrors.sym").read_text()
+    written = schematic.write_symbol(mirrors.name, mirrors.ports, "design/ota_mirrors.toml")
+    print("comparing the written symbol of ota_mirrors with xschem/ota_mirrors.sym, without the written-by line")
+    assert [line for line in written.splitlines() if "Written by" not in line] == drawn.splitlines()
+
+
+def test_top_level_places_both_cells():
+    placed = instances((schematic.XSCHEM / "ota.sch").read_text())
+    print(f"ota.sch holds {', '.join(placed)}")
+    assert placed["xmirrors"][0] == "ota_mirrors.sym" and placed["xcore"][0] == "ota_core.sym"
+    pins = [attributes["lab"] for symbol, attributes in placed.values() if symbol in ("ipin.sym", "opin.sym", "iopin.sym")]
+    assert pins == ["vdd", "vss", "inp", "inn", "out", "ibias"]
+
+
+def test_top_level_refuses_a_symbol_out_of_order():
+    ota = design.load_ota(design.MIRRORS, CORE)
+    symbols = {cell.name: schematic.write_symbol(cell.name, cell.ports, "test") for cell in ota.cells}
+    ports = ota.instances["xcore"].ports
+    symbols["ota_core"] = schematic.write_symbol("ota_core", [ports[1], ports[0], *ports[2:]], "test")
+    print("writing ota.sch over a symbol of ota_core with vdd and vss swapped")
+    with pytest.raises(schematic.SchematicError, match="ota_core.sym has pins vss vdd"):
+        schematic.write_ota(ota, symbols, "test")
+
+
+def test_passive_without_a_symbol_fails(tmp_path):
+    for old, new, message in [
+        ('model = "cap_mim_m3_1"', 'model = "nokit"', "CQ: capacitor model nokit has no symbol here"),
+        ('model = "res_xhigh_po_0p35"', 'model = "nokit"', "RC: resistor model nokit has no symbol here"),
+    ]:
+        path = tmp_path / "core.toml"
+        path.write_text(CORE.read_text().replace(old, new, 1))
+        print(f"writing {path} with {new}")
+        with pytest.raises(schematic.SchematicError, match=message):
+            schematic.write(design.load_core(path))
+
+
+def test_refused_core_leaves_the_folder_alone(tmp_path):
+    folder = tmp_path / "xschem"
+    schematic.write_all(design.MIRRORS, CORE, folder)
+    before = {path.name: path.read_text() for path in folder.iterdir()}
+    core = tmp_path / "core.toml"
+    core.write_text(CORE.read_text().replace('name = "CC"', 'name = "M10"'))
+    print("writing from a core table with a name clash over a written folder")
+    with pytest.raises(design.DesignError, match="M10 is the name of a device and a capacitor"):
+        schematic.write_all(design.MIRRORS, core, folder)
+    assert {path.name: path.read_text() for path in folder.iterdir()} == before
+
+
+def test_core_schematic_netlists(tmp_path):
+    cell = design.load_core(CORE)
+    path = tmp_path / "ota_core.sch"
+    path.write_text(schematic.write(cell, "ota_core.toml"))
+    print(f"netlisting {path}")
+    netlist.check_cell(netlist.xschem(path, tmp_path, "ota_core.spice").read_text(), cell)
 
 
 def test_every_device_has_its_size():
@@ -47,6 +155,7 @@ def test_every_device_has_its_size():
 
 
 def test_ports_in_design_order():
+    print("reading the port order of xschem/ota_mirrors.sch")
     cell = design.load()
     placed = instances(schematic.SCHEMATIC.read_text())
     pins = [attributes["lab"] for symbol, attributes in placed.values() if symbol in ("ipin.sym", "opin.sym", "iopin.sym")]
@@ -54,6 +163,7 @@ def test_ports_in_design_order():
 
 
 def test_small_table(tmp_path):
+    print("writing and netlisting pair.toml")
     text = schematic.write(design.load(TABLES / "pair.toml"), "pair.toml")
     placed = instances(text)
     assert placed["MOUT"][1]["W"] == "1" and placed["MOUT"][1]["mult"] == "6" and placed["MOUT"][1]["L"] == "8"
@@ -83,17 +193,20 @@ def test_bad_table_fails(table, error, message):
 def test_port_listed_twice_fails():
     cell = design.load(TABLES / "pair.toml")
     cell.ports.append("iout")
+    print("writing pair.toml with the port iout listed twice")
     with pytest.raises(schematic.SchematicError, match="the port iout is listed 2 times"):
         schematic.write(cell)
 
 
 def test_command_fails_on_bad_table(tmp_path, capsys):
-    status = cli.main(["schematic", "--design", str(TABLES / "standard_vt.toml"), "--output", str(tmp_path / "bad.sch")])
+    core = tmp_path / "core.toml"
+    core.write_text(CORE.read_text().replace('model = "cap_mim_m3_1"', 'model = "nokit"', 1))
+    status = cli.main(["schematic", "--core", str(core), "--output", str(tmp_path / "xschem")])
     printed = capsys.readouterr()
     print(printed.out + printed.err)
     assert status == 1
-    assert printed.err.splitlines() == ["error: MLOAD: model nfet_01v8 has no symbol here (use pfet_01v8_lvt or nfet_01v8_lvt)"]
-    assert not (tmp_path / "bad.sch").exists()
+    assert printed.err.splitlines() == ["error: CQ: capacitor model nokit has no symbol here (use cap_mim_m3_1)"]
+    assert not (tmp_path / "xschem").exists()
 
 
 @pytest.fixture(scope="module")
@@ -104,17 +217,20 @@ def cell_netlist(tmp_path_factory):
 
 
 def test_netlist_of_committed_schematic(cell_netlist):
+    print("checking the netlist of xschem/ota_mirrors.sch")
     netlist.check_cell(cell_netlist, design.load())
     assert re.search(r"(?m)^\*\*\.subckt ota_mirrors vdd vss ibias itail isink1 isink2 vbn vcn vcp vsw$", cell_netlist)
 
 
 def test_netlist_without_a_device_fails(cell_netlist):
+    print("checking the netlist of ota_mirrors without XMTP")
     text = re.sub(r"(?ms)^XMTP .*?(?=^X)", "", cell_netlist)
     with pytest.raises(netlist.NetlistError, match="no instance XMTP"):
         netlist.check_cell(text, design.load())
 
 
 def test_netlist_with_a_wrong_finger_count_fails(cell_netlist):
+    print("checking the netlist of ota_mirrors with m=12 on XMTP")
     text = cell_netlist.replace(" m=16", " m=12")
     assert text != cell_netlist
     with pytest.raises(netlist.NetlistError, match="XMTP"):
@@ -122,23 +238,27 @@ def test_netlist_with_a_wrong_finger_count_fails(cell_netlist):
 
 
 def test_netlist_with_swapped_ports_fails(cell_netlist):
+    print("checking the netlist of ota_mirrors with vdd and vss swapped")
     text = cell_netlist.replace("ota_mirrors vdd vss ibias", "ota_mirrors vss vdd ibias")
     with pytest.raises(netlist.NetlistError, match="ports"):
         netlist.check_cell(text, design.load())
 
 
 def test_netlist_with_an_extra_device_fails(cell_netlist):
+    print("checking the netlist of ota_mirrors with an extra device")
     text = cell_netlist.replace("**.ends", "XEXTRA vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=1 nf=1\n**.ends")
     with pytest.raises(netlist.NetlistError, match="XEXTRA"):
         netlist.check_cell(text, design.load())
 
 
 def test_missing_schematic_fails(tmp_path):
+    print("netlisting a schematic that does not exist")
     with pytest.raises(netlist.NetlistError, match="no schematic"):
         netlist.xschem(tmp_path / "absent.sch", tmp_path, "absent.spice")
 
 
 def test_missing_symbol_fails(tmp_path):
+    print("netlisting ota_mirrors with its devices from the kit nokit")
     path = tmp_path / "nokit.sch"
     path.write_text(schematic.SCHEMATIC.read_text().replace("sky130_fd_pr/pfet_01v8_lvt.sym", "nokit/pfet_01v8_lvt.sym"))
     with pytest.raises(netlist.NetlistError, match="no symbol"):

@@ -9,7 +9,8 @@ from pathlib import Path
 from trisub import design
 from trisub.cli import progress
 
-RCFILE = design.ROOT / "xschem" / "xschemrc"
+XSCHEM = design.ROOT / "xschem"
+RCFILE = XSCHEM / "xschemrc"
 CELLS = design.ROOT / "build" / "netlist"
 BENCHES = design.ROOT / "build" / "benches"
 
@@ -32,7 +33,11 @@ def xschem(schematic, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / name
     output.unlink(missing_ok=True)
-    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(RCFILE), "--tcl", "set undo_type memory",
+
+    # Search the schematic's own folder first, because xschem otherwise takes a cell's symbol and
+    # schematic from the project even when a newer copy lies beside the top level
+    setup = f'set undo_type memory; set XSCHEM_LIBRARY_PATH "{schematic.parent.resolve()}:$XSCHEM_LIBRARY_PATH"'
+    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(RCFILE), "--tcl", setup,
                "-o", str(folder), "-N", name, str(schematic)]
     try:
         done = subprocess.run(command, cwd=design.ROOT, capture_output=True, text=True)
@@ -65,29 +70,75 @@ def instance_lines(text):
     return found
 
 
-def check_cell(text, cell):
-    """Refuse a cell netlist that lacks its ports in order or any device with its size."""
-    header = re.search(rf"(?m)^\**\.subckt\s+{cell.name}\s+(.*)$", text)
+def subcircuit(text, name):
+    """The ports and the body of one .subckt of a netlist, commented out or not."""
+    header = re.search(rf"(?m)^\**\.subckt\s+{re.escape(name)}(?=\s|$)(.*)$", text)
     if not header:
-        raise NetlistError(f"the netlist of {cell.name} has no .subckt line")
-    if header.group(1).split() != cell.ports:
-        raise NetlistError(f"the netlist of {cell.name} has ports {header.group(1).split()}, not {cell.ports}")
-    if not re.search(r"(?m)^\**\.ends\b", text):
-        raise NetlistError(f"the netlist of {cell.name} has no .ends line")
-    instances = instance_lines(text)
+        raise NetlistError(f"the netlist of {name} has no .subckt line")
+    end = re.compile(r"(?m)^\**\.(ends|subckt)\b").search(text, header.end())
+    if not end or end.group(1) != "ends":
+        raise NetlistError(f"the netlist of {name} has no .ends line")
+    return header.group(1).split(), text[header.end():end.start()]
+
+
+def parameters(line, key):
+    """Every value given to one parameter on an instance line."""
+    return re.findall(rf"(?<![\w.]){re.escape(key)}=(\S+)", line)
+
+
+def check_instance(instances, cell_name, name, nets, model, sizes):
+    """Refuse an instance that is missing, on other nets or another model, or with a size other than one given once."""
+    line = instances.get(f"X{name}".upper())
+    if line is None:
+        raise NetlistError(f"the netlist of {cell_name} has no instance X{name}")
+    expected = [*nets, f"sky130_fd_pr__{model}"]
+    found = line.split()[1:len(expected) + 1]
+    if found != expected:
+        raise NetlistError(f"X{name} reads {' '.join(found)}, not {' '.join(expected)}")
+    for key, value in sizes:
+        if parameters(line, key) != [f"{value:g}"]:
+            raise NetlistError(f"X{name} does not have {key}={value:g}")
+
+
+def check_cell(text, cell):
+    """Refuse a cell netlist that lacks its ports in order or any device, capacitor or resistor with its size."""
+    ports, body = subcircuit(text, cell.name)
+    if ports != cell.ports:
+        raise NetlistError(f"the netlist of {cell.name} has ports {ports}, not {cell.ports}")
+    instances = instance_lines(body)
+    expected = []
     for device in cell.devices:
-        line = instances.get(f"X{device.name}".upper())
-        if line is None:
-            raise NetlistError(f"the netlist of {cell.name} has no instance X{device.name}")
-        expected = [*device.nets, f"sky130_fd_pr__{device.unit.model}"]
-        if line.split()[1:6] != expected:
-            raise NetlistError(f"X{device.name} reads {' '.join(line.split()[1:6])}, not {' '.join(expected)}")
-        for key, value in (("W", device.unit.w), ("L", device.unit.l), ("nf", 1), ("m", device.fingers)):
-            if not re.search(rf"\b{key}={value:g}(\s|$)", line):
-                raise NetlistError(f"X{device.name} does not have {key}={value:g}")
-    if len(instances) != len(cell.devices):
-        extra = sorted(set(instances) - {f"X{device.name}".upper() for device in cell.devices})
+        sizes = (("W", device.unit.w), ("L", device.unit.l), ("nf", 1), ("m", device.fingers))
+        expected.append((device.name, device.nets, device.unit.model, sizes))
+    for capacitor in cell.capacitors:
+        sizes = (("W", capacitor.w), ("L", capacitor.l), ("MF", 1), ("m", 1))
+        expected.append((capacitor.name, capacitor.nets, capacitor.model, sizes))
+    for resistor in cell.resistors:
+        sizes = (("L", resistor.l), ("mult", 1), ("m", 1))
+        expected.append((resistor.name, resistor.nets, resistor.model, sizes))
+    for name, nets, model, sizes in expected:
+        check_instance(instances, cell.name, name, nets, model, sizes)
+    if extra := sorted(set(instances) - {f"X{name}".upper() for name, *_ in expected}):
         raise NetlistError(f"the netlist of {cell.name} has instances that the design does not: {extra}")
+
+
+def check_ota(text, ota):
+    """Refuse a top-level netlist that lacks its ports in order, either cell instance on its nets, or either cell."""
+    ports, body = subcircuit(text, ota.name)
+    if ports != ota.ports:
+        raise NetlistError(f"the netlist of {ota.name} has ports {ports}, not {ota.ports}")
+    instances = instance_lines(body)
+    for instance, cell in ota.instances.items():
+        line = instances.get(instance.upper())
+        if line is None:
+            raise NetlistError(f"the netlist of {ota.name} has no instance {instance}")
+        expected = [*cell.ports, cell.name]
+        if line.split()[1:] != expected:
+            raise NetlistError(f"{instance} reads {' '.join(line.split()[1:])}, not {' '.join(expected)}")
+    if extra := sorted(set(instances) - {instance.upper() for instance in ota.instances}):
+        raise NetlistError(f"the netlist of {ota.name} has instances that the design does not: {extra}")
+    for cell in ota.cells:
+        check_cell(text, cell)
 
 
 def check_bench(text):
@@ -110,13 +161,25 @@ def benches():
     return sorted((design.ROOT / "xschem" / "benches").glob("*.sch"))
 
 
+def write_cells(folder=CELLS, schematics=XSCHEM, mirrors_path=design.MIRRORS, core_path=design.CORE):
+    """Netlist ota_mirrors, ota_core and ota from the schematics in one folder, check each against its sizes, and return the paths."""
+    ota = design.load_ota(mirrors_path, core_path)
+    written = []
+    for cell in [*ota.cells, ota]:
+        path = xschem(Path(schematics) / f"{cell.name}.sch", folder, f"{cell.name}.spice")
+        if cell is ota:
+            check_ota(path.read_text(), ota)
+        else:
+            check_cell(path.read_text(), cell)
+        written.append(path)
+    return written
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="trisub netlist", description="netlist the schematics and benches with xschem into build/")
     parser.parse_args(argv)
-    cell = design.load()
-    path = xschem(design.ROOT / "xschem" / f"{cell.name}.sch", CELLS, f"{cell.name}.spice")
-    check_cell(path.read_text(), cell)
-    progress(f"wrote {path.relative_to(design.ROOT)} with {len(cell.devices)} devices")
+    for path in write_cells():
+        progress(f"wrote {path.relative_to(design.ROOT)}")
     if not benches():
         raise NetlistError("xschem/benches holds no bench schematic")
     for bench in benches():
