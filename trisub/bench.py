@@ -3,16 +3,17 @@
 import argparse
 import math
 import re
-import tomllib
 from pathlib import Path
 
 from trisub import spice
 from trisub.cli import progress
 from trisub.design import ROOT
+from trisub.sizing import corners as specification
 
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
 DECKS = ROOT / "build" / "benches"
 NETLIST = ROOT / "build" / "netlist" / "ota_mirrors.spice"
+OTA_NETLIST = ROOT / "build" / "netlist" / "ota.spice"
 RUNS = ROOT / "build" / "bench"
 DEFAULT_CORNER = "tt27_1v20"
 
@@ -20,7 +21,12 @@ DEFAULT_CORNER = "tt27_1v20"
 FIGURES = {
     "mirror": ("copy_error_pct", "worst_output", "worst_v", "tail_error_pct", "sink1_error_pct", "sink2_error_pct",
                "itail_na", "isink1_na", "isink2_na", "idd_na"),
+    "op": ("idd_na", "qfg_offset_mv", "iout_na", "va_v", "vtail_v", "vsink1_v", "vsink2_v",
+           "vsd_m7_mv", "vsd_m7c_mv", "vsd_m8_mv", "vsd_m8c_mv"),
 }
+
+# Cell netlist of each bench, the mirror network's where none is given
+NETLISTS = {"op": OTA_NETLIST}
 
 # Values that the mirror bench sets once in its control block
 MIRROR_SETTINGS = ("tail_ratio", "sink_ratio", "tail_margin", "tail_offset", "sink_low", "sink_nominal", "sink_high")
@@ -31,12 +37,12 @@ class BenchError(RuntimeError):
 
 
 def corners(path=LIMITS):
-    """Corner name to (process, temp, vdd) from the locked specification."""
+    """Corner name to (process, temp, vdd, passives) from the locked specification."""
     try:
-        data = tomllib.loads(Path(path).read_text())
-        return {entry["name"]: (entry["process"], entry["temp"], entry["vdd"]) for entry in data["corner"]}
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise BenchError(f"cannot read the corners from {path}: {error}") from None
+        return {corner.name: (corner.process, corner.temp, corner.vdd, corner.passives)
+                for corner in specification.specification(path)}
+    except specification.CornerError as error:
+        raise BenchError(str(error)) from None
 
 
 def cell_netlist(path):
@@ -74,18 +80,19 @@ def drop_subcircuits(deck, names):
     return "\n".join(kept) + "\n"
 
 
-def compose(name, corner, netlist=NETLIST, decks=DECKS, limits=LIMITS):
+def compose(name, corner, netlist=None, decks=DECKS, limits=LIMITS):
     """The deck of one bench at one corner, with its models and cells, and the text of the cells."""
+    netlist = netlist or NETLISTS.get(name, NETLIST)
     table = corners(limits)
     if corner not in table:
         raise BenchError(f"no corner {corner} in {limits}; the corners are {', '.join(table)}")
-    process, temp, vdd = table[corner]
+    process, temp, vdd, passives = table[corner]
     path = Path(decks) / f"{name}.spice"
     if not path.is_file() or path.stat().st_size == 0:
         raise BenchError(f"no bench deck {path}: run make netlist")
     cells = cell_netlist(netlist)
     body = drop_subcircuits(path.read_text(), subcircuits(cells))
-    deck = f"* {name} bench at {corner}\n{spice.header(process, temp, vdd)}.include cells.spice\n{body}"
+    deck = f"* {name} bench at {corner}\n{spice.header(process, temp, vdd, passives=passives)}.include cells.spice\n{body}"
     return deck, cells
 
 
@@ -135,7 +142,7 @@ def read_figures(text, expected=(), log=None):
     return figures
 
 
-def run(name, corner=DEFAULT_CORNER, netlist=NETLIST, folder=None, decks=DECKS, limits=LIMITS):
+def run(name, corner=DEFAULT_CORNER, netlist=None, folder=None, decks=DECKS, limits=LIMITS):
     """Run one bench at one corner and return its figures."""
     deck, cells = compose(name, corner, netlist, decks, limits)
     folder = Path(folder) if folder else RUNS / name / corner
@@ -153,9 +160,10 @@ def main(argv):
     parser.add_argument("name", help="bench deck build/benches/NAME.spice")
     parser.add_argument("--corner", default=DEFAULT_CORNER,
                         help=f"corner name of the locked specification, {LIMITS.relative_to(ROOT)} (default {DEFAULT_CORNER})")
-    parser.add_argument("--netlist", type=Path, default=NETLIST, help="cell netlist (default: the schematic's)")
+    parser.add_argument("--netlist", type=Path,
+                        help="cell netlist (default: the schematic's, build/netlist/ota.spice for op and ota_mirrors.spice for the others)")
     args = parser.parse_args(argv)
-    progress(f"running {args.name} at {args.corner} on {args.netlist}")
+    progress(f"running {args.name} at {args.corner} on {args.netlist or NETLISTS.get(args.name, NETLIST)}")
     figures = run(args.name, args.corner, args.netlist)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

@@ -9,6 +9,11 @@ from trisub.design import ROOT
 
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+PASSIVES = ("typ", "low", "high")
+
+# Files of the kit's sections that carry the resistor and capacitor corner, and their low or high forms
+PASSIVE_FILES = (("parameters_res_nom", "parameters_res_{}"), ("parameters_cap_nom", "parameters_cap_{}"),
+                 ("res_typical__cap_typical", "res_{0}__cap_{0}"))
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
@@ -41,10 +46,51 @@ def pdk_root():
     return Path(root)
 
 
-def header(process="tt", temp=27, vdd=None, seed=None):
-    """The model lines that sign-off would add, for a run outside it. A seed draws one mismatch sample."""
-    section = f"{process}_mm" if seed else process
-    lines = [f".lib {pdk_root() / MODELS} {section}", f".option seed={seed or 1}", f".temp {temp}"]
+def section(name, passives):
+    """One section of the kit's library with its includes as whole paths, its resistors and capacitors at low or high."""
+    library = pdk_root() / MODELS
+    text = library.read_text()
+    found = re.search(rf"(?ms)^\.lib\s+{re.escape(name)}\s*$(.*?)^\.endl\s+{re.escape(name)}\s*$", text)
+    if not found:
+        raise SpiceError(f"{library} has no section {name}")
+
+    # Swap each nominal passive file for the corner's, and refuse a section that no longer names them
+    lines = []
+    swaps = dict((old, new.format(passives)) for old, new in PASSIVE_FILES)
+    swapped = dict.fromkeys(swaps, 0)
+    for line in found.group(1).splitlines():
+        include = re.fullmatch(r"\s*\.include\s+\"?([^\s\"]+)\"?\s*", line)
+        if not include:
+            if line.strip():
+                lines.append(line)
+            continue
+        path = include.group(1)
+        for old, new in swaps.items():
+            if old in path:
+                path = path.replace(old, new)
+                swapped[old] += 1
+        path = library.parent / path
+        if not path.is_file():
+            raise SpiceError(f"the section {name} of {library} includes {path}, which is not there")
+        lines.append(f".include {path}")
+    if missing := [old for old, count in swapped.items() if count == 0]:
+        raise SpiceError(f"the section {name} of {library} does not include {', '.join(missing)}")
+    return lines
+
+
+def header(process="tt", temp=27, vdd=None, seed=None, passives="typ"):
+    """The model lines that sign-off would add, for a run outside it. A seed draws one mismatch sample.
+
+    Low or high passives expand the kit's section with the resistor and capacitor files of that corner.
+    """
+    if passives not in PASSIVES:
+        raise SpiceError(f"passives must be one of {', '.join(PASSIVES)}, not {passives!r}")
+    name = f"{process}_mm" if seed else process
+    if passives == "typ":
+        lines = [f".lib {pdk_root() / MODELS} {name}"]
+    else:
+        lines = [f"* section {name} of the kit's library, resistors and capacitors {passives}", *section(name, passives)]
+    lines += [f".option seed={seed or 1}", f".temp {temp}"]
     if vdd is not None:
         lines.append(f".param vdd={vdd}")
     return "\n".join(lines) + "\n"
