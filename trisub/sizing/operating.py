@@ -33,7 +33,8 @@ GMIN = 1e-12
 # Ports of the OTA and the deck's nets on them, inn being tied to out
 PORTS = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "out", "out": "out", "ibias": "ibias"}
 
-# Quantities read from each kit transistor, in its own sense (a PMOS's id, vgs and vds are positive when it conducts)
+# Quantities read from each kit transistor. BSIM4 gives them in the device's own sense, so a conducting PMOS
+# has positive id, vgs, vds and vth, and either type has a negative vbs under reverse body bias.
 TRANSISTOR = ("id", "gm", "gds", "gmbs", "vgs", "vds", "vbs", "vth", "vdsat",
               "cgg", "cgs", "cgd", "cgb", "cdd", "cdg", "cds", "capbd", "capbs", "cgso", "cgdo", "cgbo")
 CAPACITOR = ("c",)
