@@ -131,6 +131,48 @@ print capacitance conductance
     assert plain != pytest.approx(simulated, rel=CAPACITANCE_TOLERANCE, abs=0)
 
 
+ONE_DEVICE = """* drain and gate of one transistor
+{header}vdd vdd 0 1.2
+vgate g 0 0.6
+vdrain d 0 0.6
+xdrain dd g vdd vdd sky130_fd_pr__{model} L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+ldrain d dd 1e6
+idrain 0 dd dc 0 ac 1
+xgate d gg vdd vdd sky130_fd_pr__{model} L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+lgate g gg 1e6
+igate 0 gg dc 0 ac 1
+.control
+set numdgt = 12
+op
+{lets}
+ac lin 1 {frequency:g} {frequency:g}
+let drain_c = imag(1/v(dd))/(2*pi*{frequency:g})
+let gate_c = imag(1/v(gg))/(2*pi*{frequency:g})
+print drain_c gate_c
+.endc
+.end
+"""
+
+
+def test_one_device_capacitances_against_ac(tmp_path):
+    # Feed each terminal through a large inductor, which holds its bias and opens at AC
+    model = "pfet_01v8_lvt"
+    lets = []
+    for instance in ("xdrain", "xgate"):
+        for quantity in operating.TRANSISTOR:
+            lets.append(f"let {instance}_{quantity} = @m.{instance}.msky130_fd_pr__{model}[{quantity}]")
+            lets.append(f"print {instance}_{quantity}")
+    deck = ONE_DEVICE.format(header=spice.header("tt", 27), model=model, lets="\n".join(lets), frequency=PROBE_FREQUENCY)
+    print(f"running one {model} of four fingers, its drain and then its gate fed with 1 A at {PROBE_FREQUENCY:g} Hz")
+    figures = spice.figures(spice.run(deck, tmp_path, "device"))
+    drain = operating.drain_capacitance({quantity: figures[f"xdrain_{quantity}"] for quantity in operating.TRANSISTOR})
+    gate = operating.gate_capacitance({quantity: figures[f"xgate_{quantity}"] for quantity in operating.TRANSISTOR})
+    print(f"  drain {drain * 1e15:.4f} fF read back, {figures['drain_c'] * 1e15:.4f} fF by AC")
+    print(f"  gate {gate * 1e15:.3f} fF read back, {figures['gate_c'] * 1e15:.3f} fF by AC")
+    assert drain == pytest.approx(figures["drain_c"], rel=0.02, abs=0)
+    assert gate == pytest.approx(figures["gate_c"], rel=0.02, abs=0)
+
+
 def test_op_bench_agrees_with_the_read_back(point, cells, tmp_path):
     decks = tmp_path / "benches"
     print("netlisting the op bench and running it at tt27_1v20")
