@@ -42,8 +42,12 @@ $(TABLES): $(TRISUB) trisub/gmid/grid.py trisub/gmid/build.py
 	$(TRISUB) tables
 	touch $@
 
+# Size the core and the mirror network, then rewrite the design tables, schematics, symbols and doc/sizing.rst
+size: $(TRISUB) $(TABLES)
+	$(TRISUB) size
+
 # Parts that later issues bring
-size characterise datasheet:
+characterise datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 sweep: $(TRISUB)

@@ -2,7 +2,7 @@
 
 Trisub sizes, draws and signs off a sub-threshold two-stage OTA on SKY130 at 1.2 V: a complementary folded-cascode first stage, a class-AB quasi-floating-gate output stage, MCPZC compensation and a mirror network fed by a 50 nA reference. The Python package `trisub` writes the schematics and layouts, runs the benches in ngspice and checks the layout, and the sign-off command `signoff` judges the result on the extracted netlist at the 15 corners of the specification.
 
-The first cell, the mirror network `ota_mirrors`, is drawn, laid out and signed off in DRC, LVS and extraction. The core, the top level and the sizer follow. Everything that is not built or not met yet is listed in `signoff/pending`.
+The mirror network `ota_mirrors` is drawn, laid out and signed off in DRC, LVS and extraction. The core `ota_core` and the top level `ota` are sized by `trisub size` and drawn as schematics, and have no layout yet. Everything that is not built or not met yet is listed in `signoff/pending`.
 
 ## Quick start
 
@@ -16,7 +16,7 @@ Run the tests:
 
 Each command creates the virtual environment `.venv` on first use and installs the package with its test tools. `make test` prints each test's name and progress lines as the test runs.
 
-Sign-off prints a verdict on its last line. Only a last line of `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is the verdict to expect today, because the core, the top level and the sizer are not built yet.
+Sign-off prints a verdict on its last line. Only a last line of `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is the verdict to expect today, because the layouts of the core and the top level and most of their benches are not built yet.
 
 ## The trisub command
 
@@ -24,7 +24,8 @@ The package installs the command `trisub`, which takes one subcommand:
 
 | Subcommand | Result |
 |---|---|
-| `trisub schematic` | writes the xschem schematic `xschem/ota_mirrors.sch` from the sizes in `design/ota_mirrors.toml` |
+| `trisub size` | sizes the core and the mirror network from the targets in `design/ota.toml`, the gm/ID tables and the operating point at every corner, then rewrites the sizes, schematics and symbols and the sizing report `doc/sizing.rst` |
+| `trisub schematic` | writes the schematics of `ota_mirrors`, `ota_core` and `ota` and the symbols of `ota_core` and `ota` into `xschem/` from the sizes in `design/ota_mirrors.toml` and `design/ota_core.toml` |
 | `trisub netlist` | netlists the cells and benches with xschem into `build/netlist/` and `build/benches/` |
 | `trisub layout` | writes the Magic script of `ota_mirrors` and runs Magic to make its GDS |
 | `trisub check-layout` | checks the common-centroid rows and the dummies in the GDS |
@@ -32,6 +33,8 @@ The package installs the command `trisub`, which takes one subcommand:
 | `trisub bench NAME` | runs the bench deck `build/benches/NAME.spice` outside sign-off at one corner of the specification (`--corner`, `--netlist`) |
 | `trisub tables` | builds the gm/ID tables of the three devices at every corner into `build/tables` |
 | `trisub compensation` | compares the compensation equations with the thesis's worked example (`--example FILE`), or the small-signal prediction with ngspice at a design point (`--check FILE`). `--out FILE` writes the record to a file |
+
+`trisub size` reads the gm/ID tables, so build them first with `trisub tables` (`make size` does this for you). The sizer rewrites committed files. Commit them together after every sizing run, because CI runs the sizer again and fails when its output differs from them.
 
 DRC is a sign-off check, and `trisub layout` does not run it. While you design, run it on its own:
 
@@ -41,14 +44,19 @@ DRC is a sign-off check, and `trisub layout` does not run it. While you design, 
 
 | Output | File |
 |---|---|
-| schematic netlist of `ota_mirrors` | `build/netlist/ota_mirrors.spice` |
+| sizes of `ota_mirrors` and `ota_core`, from `trisub size` | `design/ota_mirrors.toml`, `design/ota_core.toml` |
+| schematics of `ota_mirrors`, `ota_core` and `ota` | `xschem/ota_mirrors.sch`, `xschem/ota_core.sch`, `xschem/ota.sch` |
+| symbols of `ota_core` and `ota` (the symbol of `ota_mirrors` is drawn by hand) | `xschem/ota_core.sym`, `xschem/ota.sym` |
+| sizing report | `doc/sizing.rst` |
+| schematic netlists of the three cells | `build/netlist/ota_mirrors.spice`, `build/netlist/ota_core.spice`, `build/netlist/ota.spice` |
+| bench decks | `build/benches/NAME.spice` |
 | GDS of `ota_mirrors` | `build/layout/ota_mirrors.gds` |
 | extracted netlist, from `signoff extract signoff/ota.toml ota_mirrors` | `build/extracted/ota_mirrors.spice` |
 | extracted netlist that a sign-off run simulates | `build/signoff/ota/netlists/ota_mirrors.spice` |
 | sign-off report (verdict, figures, checks and their items) | `build/signoff/ota/report.json` |
 | gm/ID tables | `build/tables/` |
 
-Generated files go to `build/`. The records in `doc/` that a tool writes on request, such as the sweep record of `trisub sweep --write`, are committed with their generator.
+Generated files go to `build/`. The sizes, schematics and symbols that `trisub size` writes are committed, as are the records in `doc/` that a tool writes, such as the sizing report and the sweep record of `trisub sweep --write`.
 
 ## Tools
 
@@ -70,7 +78,8 @@ xschem writes no netlist until the folder `$HOME/.xschem` exists, so `trisub net
 
 | Target | Result |
 |---|---|
-| `schematic` | rewrites `xschem/ota_mirrors.sch` from `design/ota_mirrors.toml` |
+| `size` | the gm/ID tables, then `trisub size`, which rewrites the sizes, schematics, symbols and `doc/sizing.rst` |
+| `schematic` | rewrites the schematics of the three cells and the symbols of `ota_core` and `ota` from the sizes |
 | `netlist` | xschem netlists of the cells and benches in `build/netlist/` and `build/benches/` |
 | `layout` | the Magic script and GDS of `ota_mirrors` in `build/layout/` |
 | `check-layout` | the common-centroid and dummy check on the GDS |
@@ -85,6 +94,7 @@ xschem writes no netlist until the folder `$HOME/.xschem` exists, so `trisub net
 |---|---|
 | `doc/mirrors.rst` | design note of the mirror network: current plan, hand calculation, sizes, compliance ranges and sweep results |
 | `doc/tables.rst` | the gm/ID tables: what they hold, how to build them and look a value up, accuracy and benchmark |
+| `doc/sizing.rst` | the sizing report that `trisub size` writes: targets, passes, device sizes, compensation, prediction and operating point at every corner, and the misses |
 | `doc/equations.rst` | the compensation equations, the thesis's worked example beside them, and the small-signal prediction against ngspice |
 | `doc/design_review.rst` | the review findings and the test or run that covers each |
 | `signoff/pending` | every row, cell, bench and fault of the specification that is not built or not met yet |
