@@ -194,8 +194,11 @@ def test_op_bench_agrees_with_the_read_back(point, cells, tmp_path):
         "vsd_m8c_mv": (nodes["p2"] - nodes["a"]) * 1e3,
     }
     assert set(expected) == set(bench.FIGURES["op"])
+
+    # Compare the QFG offset, a few tens of picovolts at tt, to 1 nV: the two decks solve the same
+    # circuit along different paths, and their last digits differ there by a few picovolts
     for name, value in expected.items():
-        assert figures[name] == pytest.approx(value, rel=1e-4, abs=1e-9 if name == "qfg_offset_mv" else 0), name
+        assert figures[name] == pytest.approx(value, rel=1e-4, abs=1e-6 if name == "qfg_offset_mv" else 0), name
 
     # Take the passives of a corner from the specification, as sign-off does
     deck, _ = bench.compose("op", "ss85_1v08", cells / "ota.spice", decks)
@@ -207,9 +210,15 @@ def test_sweep_covers_the_sine(point):
     print(f"sweep {sweep.input[0]:.3f} V to {sweep.input[-1]:.3f} V in {len(sweep.input)} points")
     assert sweep.input[0] == pytest.approx(0.3) and sweep.input[-1] == pytest.approx(0.9) and len(sweep.input) == 61
     middle = int(numpy.argmin(abs(sweep.input - 0.6)))
-    assert sweep.idd[middle] == pytest.approx(point.idd, rel=1e-4, abs=0)
-    assert sweep.currents["M10"][middle] == pytest.approx(point.devices["M10"]["id"], rel=1e-4, abs=0)
-    assert sweep.nodes["out"][middle] == pytest.approx(point.nodes["out"], abs=1e-6)
+
+    # Allow the ramp's own error: 10 V/s through the load and C_c, about 13 pF, is 0.13 nA, and the
+    # follower lags 10 V/s over its unity-gain frequency of about 100 kHz, some 16 uV, which moves
+    # M10 by another 0.13 nA through its gm
+    print(f"at VDD/2: supply {sweep.idd[middle] * 1e9:.4f} nA on the ramp, {point.idd * 1e9:.4f} nA at the operating point; "
+          f"output {sweep.nodes['out'][middle]:.6f} V and {point.nodes['out']:.6f} V")
+    assert sweep.idd[middle] == pytest.approx(point.idd, rel=0, abs=0.2e-9)
+    assert sweep.currents["M10"][middle] == pytest.approx(point.devices["M10"]["id"], rel=0, abs=0.5e-9)
+    assert sweep.nodes["out"][middle] == pytest.approx(point.nodes["out"], abs=50e-6)
 
 
 # ---------------------------------------------------------------- runs
@@ -263,7 +272,7 @@ def test_stale_sweep_is_not_read(cells, tmp_path, monkeypatch):
     deck = operating.deck
     monkeypatch.setattr(operating, "deck", lambda *args: without_sweep(deck(*args)))
     print("running a deck that writes no sweep into a folder that holds one from before")
-    with pytest.raises(OperatingError, match="no sweep file"):
+    with pytest.raises(OperatingError, match="no ramp file"):
         operating.run(corners.named("ss85_1v08"), cells, folder, SAMPLE_DEVICES, SAMPLE_NODES)
 
 
@@ -297,8 +306,10 @@ def test_deck_prints_fixed_names():
     assert "let cq_c = @c.xdut.xcore.xcq.c1[capacitance]" in text
     assert "let node_a = v(xdut.xcore.a)" in text and "let node_out = v(out)" in text and "let node_vbn = v(xdut.vbn)" in text
     assert "let qfg_offset = v(xdut.xcore.qfg) - v(xdut.vbn)" in text
-    assert "option gmin = 1e-15" in text and "dc vin 0.300000 0.905000 0.01" in text
-    assert "wrdata sweep.txt input node_out node_a node_qfg node_vbn idd id_mtp id_msw id_m7 id_m8 id_m8c id_m10" in text
+    assert "option gmin = 1e-15" in text
+    assert "vin inp 0 dc {vdd/2} pwl(0 0.600000 0.01 0.300000 0.015 0.300000 0.075 0.900000)" in text
+    assert "tran 0.0001 0.075 0 0.0002" in text
+    assert "wrdata sweep_ramp.txt input node_out node_a node_qfg node_vbn idd id_mtp id_msw id_m7 id_m8 id_m8c id_m10" in text
 
 
 @pytest.mark.parametrize("devices, nodes, message", [

@@ -13,6 +13,7 @@ COMMANDS = {
     "sweep": ("trisub.sweep", "DC sweep of the mirror network at tt, for the design note"),
     "bench": ("trisub.bench", "run a bench deck outside sign-off at one corner"),
     "tables": ("trisub.gmid.build", "build the gm/ID tables of the three devices at every corner into build/tables"),
+    "size": ("trisub.sizing.sizer", "size the OTA core and its mirror network from design/ota.toml and the operating point at every corner"),
     "compensation": ("trisub.sizing.report", "compare the compensation equations with the thesis, and the prediction with ngspice"),
 }
 

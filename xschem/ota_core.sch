@@ -22,7 +22,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1
 W=5
 L=8
 nf=1
-mult=16
+mult=22
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -38,7 +38,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=MP2
 W=5
 L=8
 nf=1
-mult=16
+mult=22
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -54,7 +54,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 320 0 0 {name=M7
 W=1
 L=8
 nf=1
-mult=2
+mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -70,7 +70,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 480 0 0 {name=M8
 W=1
 L=8
 nf=1
-mult=2
+mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -86,7 +86,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 640 0 0 {name=M7C
 W=1
 L=8
 nf=1
-mult=4
+mult=39
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -102,7 +102,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=M8C
 W=1
 L=8
 nf=1
-mult=4
+mult=39
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -118,7 +118,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1600 0 0 {name=MSB
 W=1
 L=8
 nf=1
-mult=12
+mult=11
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -134,7 +134,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1440 0 0 {name=M5
 W=1
 L=2
 nf=1
-mult=8
+mult=5
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -150,7 +150,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1280 0 0 {name=M6
 W=1
 L=2
 nf=1
-mult=8
+mult=5
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -166,7 +166,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1120 0 0 {name=MN1
 W=5
 L=8
 nf=1
-mult=8
+mult=10
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -182,7 +182,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 960 0 0 {name=MN2
 W=5
 L=8
 nf=1
-mult=8
+mult=10
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -198,7 +198,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 0 0 0 {name=MSW
 W=5
 L=2
 nf=1
-mult=32
+mult=19
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -230,7 +230,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 0 0 0 {name=M9
 W=1
 L=8
 nf=1
-mult=4
+mult=5
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -246,7 +246,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 1600 0 0 {name=M10
 W=1
 L=8
 nf=1
-mult=22
+mult=21
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -292,8 +292,8 @@ N 1340 160 1500 160 {lab=vbn}
 C {lab_pin.sym} 1500 160 0 1 {name=l68 sig_type=std_logic lab=vbn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 0 0 0 {name=CQ
 model=cap_mim_m3_1
-W=46
-L=46
+W=49.03
+L=49.03
 MF=1
 spiceprefix=X
 }
@@ -303,8 +303,8 @@ N 1760 30 1760 90 {lab=qfg}
 C {lab_pin.sym} 1760 90 3 0 {name=l70 sig_type=std_logic lab=qfg}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 0 0 0 {name=CC
 model=cap_mim_m3_1
-W=40
-L=40
+W=39.05
+L=39.05
 MF=1
 spiceprefix=X
 }
@@ -313,7 +313,7 @@ C {lab_pin.sym} 1960 -90 1 0 {name=l71 sig_type=std_logic lab=nc}
 N 1960 30 1960 90 {lab=out}
 C {lab_pin.sym} 1960 90 3 0 {name=l72 sig_type=std_logic lab=out}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2160 0 0 0 {name=RC
-L=70
+L=62.6
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1

@@ -210,7 +210,7 @@ N 1780 0 1940 0 {lab=vdd}
 C {lab_pin.sym} 1940 0 0 1 {name=l48 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 160 0 0 {name=MSR
 W=5
-L=2
+L=8
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -306,7 +306,7 @@ N 3100 160 3260 160 {lab=vdd}
 C {lab_pin.sym} 3260 160 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3080 320 0 0 {name=MB7
 W=1
-L=2
+L=20
 nf=1
 mult=1
 model=pfet_01v8_lvt

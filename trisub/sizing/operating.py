@@ -20,6 +20,11 @@ MIRRORS = ROOT / "design" / "ota_mirrors.toml"
 CORE = ROOT / "design" / "ota_core.toml"
 NETLISTS = ("ota_mirrors.spice", "ota_core.spice", "ota.spice")
 SWEEP = "sweep.txt"
+
+# Input ramp: times of the fall's end, the rise's start and the rise's end, in s, the print step and the largest step
+RAMP_TIMES = (10e-3, 15e-3, 75e-3)
+RAMP_STEP = 100e-6
+RAMP_LIMIT = 200e-6
 DECK = "op"
 
 # Bench of the follower
@@ -214,7 +219,7 @@ def deck(corner, devices, nodes, sweep=SWEEP):
              *(f".include {name}" for name in NETLISTS),
              "vsupply vdd 0 {vdd}",
              f"iref ibias 0 {REFERENCE:g}",
-             "vin inp 0 {vdd/2}",
+             "vin inp 0 dc {vdd/2} " + ramp_source(corner),
              "xdut vdd 0 inp out out ibias ota",
              f"cload out 0 {LOAD:g}",
              ".control",
@@ -240,16 +245,58 @@ def deck(corner, devices, nodes, sweep=SWEEP):
               f"let qfg_offset_low_gmin = {voltage(QFG)} - {voltage(QFG_BIAS)}",
               "print qfg_offset_low_gmin", f"option gmin = {GMIN:g}"]
 
-    # Sweep the input over the THD sine's range
-    lines += ["* input sweep", f"dc vin {points[0]:.6f} {points[-1] + STEP / 2:.6f} {STEP:g}",
-              "let input = v(inp)"]
+    # Sweep the input as a slow ramp in a transient: from VDD/2 down to the bottom, a pause, then up
+    # to the top. A DC sweep left some points on a solution far outside the rails, which the poly
+    # resistor's voltage coefficient allows at R_c's inner node, while the ramp keeps every point
+    # continuous with the operating point. The ramp's 10 V/s draws 0.1 nA from the 10 pF load.
+    lines += ["* input ramp", "set wr_vecnames", "set wr_singlescale",
+              f"tran {RAMP_STEP:g} {RAMP_TIMES[-1]:g} 0 {RAMP_LIMIT:g}", "let input = v(inp)"]
     lines += [f"let node_{name.lower()} = {voltage(path)}" for name, path in nodes]
     lines.append("let idd = -i(vsupply)")
     lines += [f"let id_{name.lower()} = {by_name[name].vector('id')}" for name in SWEPT]
-    lines += ["set wr_vecnames", "set wr_singlescale",
-              f"wrdata {sweep} " + " ".join(sweep_columns(nodes)),
-              "quit", ".endc", ".end"]
+    lines.append(f"wrdata {ramp_file(sweep)} " + " ".join(sweep_columns(nodes)))
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def ramp_file(sweep):
+    path = Path(sweep)
+    return str(path.with_name(f"{path.stem}_ramp{path.suffix}"))
+
+
+def ramp_source(corner):
+    """The input's PWL source: hold VDD/2, fall to the bottom, pause, rise to the top."""
+    points = sweep_points(corner)
+    centre, bottom, top = corner.vdd / 2, points[0], points[-1]
+    levels = (centre, bottom, bottom, top)
+    return "pwl(" + " ".join(f"{time:g} {level:.6f}" for time, level in zip((0.0, *RAMP_TIMES), levels)) + ")"
+
+
+def sample_ramp(sweep, nodes, corner):
+    """Write the sweep file at the sweep's input points from the rising part of the ramp."""
+    columns = sweep_columns(nodes)
+    path = Path(ramp_file(sweep))
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise OperatingError(f"no ramp file {path}: {error.strerror or error}") from None
+    if not lines or lines[0].split()[1:] != columns:
+        raise OperatingError(f"the ramp file {path} does not have the columns {' '.join(columns)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(columns) + 1:
+            raise OperatingError(f"line {number} of {path} has {len(fields)} values, not {len(columns) + 1}")
+        rows.append([_number(field, f"value in line {number} of {path}") for field in fields])
+    table = numpy.array(rows) if rows else numpy.empty((0, len(columns) + 1))
+    rising = table[table[:, 0] >= RAMP_TIMES[1] * (1 - 1e-9)] if table.size else table
+    points = sweep_points(corner)
+    if len(rising) < 2 * len(points) or numpy.any(numpy.diff(rising[:, 1]) <= 0) \
+            or rising[0, 1] > points[0] + 1e-6 or rising[-1, 1] < points[-1] - 1e-6:
+        raise OperatingError(f"the ramp in {path} does not rise through {points[0]:.3f} V to {points[-1]:.3f} V in enough steps")
+    sampled = [points] + [numpy.interp(points, rising[:, 1], rising[:, index]) for index in range(2, len(columns) + 1)]
+    body = [" ".join(f"{value:.12e}" for value in (point, *row)) for point, row in zip(points, numpy.array(sampled).T)]
+    Path(sweep).write_text("\n".join([" ".join(["v-sweep", *columns]), *body]) + "\n")
 
 
 def _number(text, what):
@@ -299,6 +346,10 @@ def read_sweep(path, nodes):
     if not numpy.allclose(numpy.diff(table[:, 1]), STEP, rtol=0, atol=1e-9):
         raise OperatingError(f"the input of the sweep in {path} does not rise in steps of {STEP:g} V")
     data = dict(zip(columns, table[:, 1:].T))
+    if (data["idd"] <= 0).any():
+        worst = int(numpy.argmin(data["idd"]))
+        raise OperatingError(f"the sweep in {path} draws {data['idd'][worst] * 1e9:.4g} nA from the supply at {data['input'][worst]:.3f} V, "
+                             "which is no solution of the follower")
     return Sweep(data["input"], {name: data[f"node_{name.lower()}"] for name, _ in nodes}, data["idd"],
                  {name: data[f"id_{name.lower()}"] for name in SWEPT})
 
@@ -344,7 +395,8 @@ def run(corner, cells_folder=CELLS, folder=None, devices=None, nodes=None):
     devices, nodes = chosen(devices, nodes)
     folder = spice.prepare(Path(folder) if folder else FOLDER / corner.name)
     sweep = folder / SWEEP
-    sweep.unlink(missing_ok=True)
+    for path in (sweep, Path(ramp_file(sweep))):
+        path.unlink(missing_ok=True)
     try:
         cells(folder, cells_folder)
     except OperatingError as error:
@@ -358,6 +410,7 @@ def run(corner, cells_folder=CELLS, folder=None, devices=None, nodes=None):
     except OSError as error:
         raise OperatingError(f"{corner.name}: ngspice cannot be started: {error}") from None
     try:
+        sample_ramp(sweep, nodes, corner)
         point = read(printed, sweep, devices, nodes)
     except OperatingError as error:
         raise OperatingError(f"{corner.name}: {error} (its log is {log})") from None

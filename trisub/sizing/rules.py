@@ -1,0 +1,89 @@
+"""Table rules of the sizer"""
+
+import math
+
+from trisub.gmid import table
+from trisub.gmid.grid import TableError
+
+BISECTIONS = 50
+
+# The saturated line runs through the currents at these two V_DS (V_SD for the PMOS) at one gate voltage
+SATURATED_VDS = (0.4, 0.6)
+
+
+class RuleError(ValueError):
+    pass
+
+
+def finger_current(model, process, temp, w, l, vds, gm_id, vsb=0.0):
+    """The drain current of one finger at a gm/ID, in A."""
+    try:
+        return table.lookup(model, process, temp, l, w, vds, vsb, gm_id=gm_id)["id"]
+    except TableError as error:
+        raise RuleError(f"{model} {w:g}/{l:g} at gm/ID {gm_id:g} S/A: {error}") from None
+
+
+def point_at_current(model, process, temp, w, l, vds, current, vsb=0.0):
+    """The table point of one finger that carries a current, found by bisection on V_GS."""
+    if not (math.isfinite(current) and current > 0):
+        raise RuleError(f"a finger current of {current} A cannot be looked up")
+    try:
+        curve = table.load(model, process, temp).curve(l, w, vds, vsb)
+    except TableError as error:
+        raise RuleError(str(error)) from None
+    low, high = float(curve.vgs[0]), float(curve.vgs[-1])
+    if curve.at_vgs(high)["id"] < current:
+        raise RuleError(f"{model} {w:g}/{l:g} carries under {current * 1e9:.4g} nA a finger even at V_GS {high:g} V")
+    if curve.at_vgs(low)["id"] > current:
+        raise RuleError(f"{model} {w:g}/{l:g} carries over {current * 1e9:.4g} nA a finger already at V_GS {low:g} V")
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        if curve.at_vgs(middle)["id"] < current:
+            low = middle
+        else:
+            high = middle
+    return curve.at_vgs((low + high) / 2)
+
+
+def saturation_voltage(model, process, temp, w, l, current, fraction=0.98, vsb=0.0):
+    """The V_DS at which one finger carries the fraction of its saturated current.
+
+    The saturated current at a V_DS is the straight line through the currents at the two
+    SATURATED_VDS points, at the gate voltage that gives the current at the first of them.
+    Channel-length modulation and DIBL therefore raise the line and not the saturation voltage.
+    """
+    if not 0 < fraction < 1:
+        raise RuleError(f"a saturation fraction of {fraction} must lie between 0 and 1")
+    near, far = SATURATED_VDS
+    vgs = point_at_current(model, process, temp, w, l, near, current, vsb).vgs
+    data = table.load(model, process, temp)
+
+    def carried(vds):
+        return data.curve(l, w, vds, vsb).at_vgs(vgs)["id"]
+
+    slope = (carried(far) - current) / (far - near)
+
+    def share(vds):
+        return carried(vds) / (current + slope * (vds - near))
+
+    low, high = float(data.axes["vds"][0]), near
+    if share(low) >= fraction:
+        return low
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        if share(middle) < fraction:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def fingers_for(current, per_finger, name):
+    """The whole number of fingers closest to a current's share; under one finger is refused."""
+    if not (math.isfinite(current) and current > 0 and math.isfinite(per_finger) and per_finger > 0):
+        raise RuleError(f"{name}: {current} A over {per_finger} A a finger is not a size")
+    count = round(current / per_finger)
+    if count < 1:
+        raise RuleError(f"{name}: {current * 1e9:.4g} nA at {per_finger * 1e9:.4g} nA a finger rounds to no finger, "
+                        f"under the unit's least width")
+    return count
