@@ -456,6 +456,105 @@ def test_garbled_sweep_fails(tmp_path, change, message):
         operating.read(sample(), path, SAMPLE_DEVICES, SAMPLE_NODES)
 
 
+# ---------------------------------------------------------------- the input ramp
+
+
+# Ramp file that operating.run wrote at tt27_1v20 with SAMPLE_DEVICES and SAMPLE_NODES
+RAMP = CASES / "tt27_1v20_ramp.txt"
+
+
+def edit_ramp(tmp_path, change):
+    """A copy of the stored ramp beside a sweep file to be sampled, each row split into its fields."""
+    lines = RAMP.read_text().splitlines()
+    rows = change([line.split() for line in lines[1:]])
+    (tmp_path / "sweep_ramp.txt").write_text("\n".join([lines[0], *(" ".join(row) for row in rows)]) + "\n")
+    return tmp_path / "sweep.txt"
+
+
+def rising(rows):
+    """Index of the first row of the ramp's rise."""
+    return next(index for index, row in enumerate(rows) if float(row[0]) >= operating.RAMP_TIMES[1] * (1 - 1e-9))
+
+
+def test_stored_ramp_samples_into_a_sweep(tmp_path):
+    sweep = edit_ramp(tmp_path, lambda rows: rows)
+    print(f"sampling {RAMP.name} at the sweep's points")
+    operating.sample_ramp(sweep, SAMPLE_NODES, corners.named(CORNER))
+    found = operating.read_sweep(sweep, SAMPLE_NODES)
+    print(f"{len(found.input)} points, supply current {found.idd.min() * 1e9:.2f} nA to {found.idd.max() * 1e9:.2f} nA")
+    assert numpy.allclose(found.input, operating.sweep_points(corners.named(CORNER)), rtol=0, atol=1e-12)
+    assert numpy.allclose(found.nodes["out"], found.input, rtol=0, atol=1e-3)
+
+
+def test_missing_ramp_fails(tmp_path):
+    print("sampling a ramp file that is not there")
+    with pytest.raises(OperatingError, match="no ramp file"):
+        operating.sample_ramp(tmp_path / "sweep.txt", SAMPLE_NODES, corners.named(CORNER))
+
+
+def garble(rows):
+    index = rising(rows) + 100
+    rows[index][6] = rows[index][6].replace("e-07", "e-0x")
+    return rows
+
+
+def flat(rows):
+    index = rising(rows) + 50
+    rows[index][1] = rows[index - 1][1]
+    return rows
+
+
+def falling(rows):
+    index = rising(rows) + 50
+    rows[index][1], rows[index + 1][1] = rows[index + 1][1], rows[index][1]
+    return rows
+
+
+@pytest.mark.parametrize("change, message", [
+    pytest.param(garble, r"garbled value in line \d+ .*'\d\.\d+e-0x'", id="garbled number"),
+    pytest.param(lambda rows: rows[:-1], "does not rise through 0.300 V to 0.900 V", id="one row short of the top"),
+    pytest.param(lambda rows: [row for row in rows if float(row[0]) <= 0.06], "does not rise through", id="cut at 60 ms"),
+    pytest.param(lambda rows: [row for row in rows if float(row[0]) < 0.0151], "does not rise through", id="cut after the rise starts"),
+    pytest.param(lambda rows: [row for row in rows if float(row[0]) < operating.RAMP_TIMES[1] or float(row[1]) > 0.301],
+                 "does not rise through", id="rise starting above the bottom"),
+    pytest.param(flat, "does not rise through", id="flat step"),
+    pytest.param(falling, "does not rise through", id="falling step"),
+    pytest.param(lambda rows: [row[:-1] for row in rows], "has 12 values, not 13", id="short rows"),
+])
+def test_garbled_ramp_fails(tmp_path, change, message):
+    sweep = edit_ramp(tmp_path, change)
+    print(f"sampling a garbled ramp, expecting {message!r}")
+    with pytest.raises(OperatingError, match=message):
+        operating.sample_ramp(sweep, SAMPLE_NODES, corners.named(CORNER))
+
+
+IDD = 6
+
+
+@pytest.mark.parametrize("line, value", [(2, "0.000000000000e+00"), (32, "-1.000000000000e-12"), (62, "0.000000000000e+00")])
+def test_sweep_with_no_supply_current_fails(tmp_path, line, value):
+    def change(lines):
+        fields = lines[line - 1].split()
+        fields[IDD] = value
+        return lines[:line - 1] + [" ".join(fields)] + lines[line:]
+
+    path = edit_sweep(tmp_path, change)
+    print(f"reading a sweep whose supply current is {value} A in line {line}")
+    with pytest.raises(OperatingError, match="from the supply at .* which is no solution of the follower"):
+        operating.read_sweep(path, SAMPLE_NODES)
+
+
+def test_sweep_with_a_small_supply_current_reads(tmp_path):
+    def change(lines):
+        fields = lines[31].split()
+        fields[IDD] = "1.000000000000e-15"
+        return lines[:31] + [" ".join(fields)] + lines[32:]
+
+    path = edit_sweep(tmp_path, change)
+    print("reading a sweep whose supply current is 1 fA at one point")
+    assert operating.read_sweep(path, SAMPLE_NODES).idd[30] == 1e-15
+
+
 def test_default_lists_cover_the_cells():
     devices = operating.devices()
     nodes = dict(operating.nodes())
