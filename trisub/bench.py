@@ -29,7 +29,7 @@ FIGURES = {
 NETLISTS = {"op": OTA_NETLIST}
 
 # Values that the mirror bench sets once in its control block
-MIRROR_SETTINGS = ("tail_ratio", "sink_ratio", "tail_margin", "tail_offset", "sink_low", "sink_nominal", "sink_high")
+MIRROR_SETTINGS = ("tail_ratio", "sink_ratio", "tail_low", "tail_margin", "tail_offset", "sink_low", "sink_nominal", "sink_high")
 
 
 class BenchError(RuntimeError):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy
 
+from trisub import spice
 from trisub.design import ROOT
 from trisub.sizing import checks, operating, prediction, rules
 
@@ -676,7 +677,7 @@ def main(argv):
 
     from trisub import design
     from trisub.cli import progress
-    from trisub.sizing import targets as target_file, sizing_report
+    from trisub.sizing import corners as corner_list, targets as target_file, sizing_report
 
     parser = argparse.ArgumentParser(prog="trisub size", description="size the OTA core and its mirror network from the design targets")
     parser.add_argument("--targets", type=Path, default=target_file.TARGETS, help="design targets (default design/ota.toml)")
@@ -687,7 +688,10 @@ def main(argv):
     core = design.load_core(design.CORE)
     mirrors = design.load(design.MIRRORS)
     reports = [corner_report(targets, result, corner, core, mirrors) for corner in result.corners]
-    args.report.write_text(sizing_report.text(targets, result, reports, core, mirrors))
+    lock = {corner.name for corner in corner_list.specification()}
+    ranges = mirror_ranges([report for report in reports if report.corner.name in lock])
+    BENCH.write_text(bench_text(BENCH.read_text(), ranges))
+    args.report.write_text(sizing_report.text(targets, result, reports, core, mirrors, ranges))
     misses = [check for report in reports for check in report.checks if not check.holds]
     progress(f"converged in {len(result.history)} passes; wrote {design.CORE.name}, {design.MIRRORS.name}, the schematics and {args.report.name}")
     for check in misses:
@@ -707,3 +711,37 @@ def check_targets(targets):
         first, second = targets.groups[top], targets.groups[output]
         if (first.model, first.w, first.l) != (second.model, second.w, second.l):
             raise SizingError(f"M9 must take the top mirror's unit, so that V_SG9 follows V_SG7; {output} differs from {top}")
+
+
+# Mirror bench ranges: the settings that trisub size writes, and the step each is rounded outward to
+BENCH = ROOT / "xschem" / "benches" / "mirror.sch"
+RANGE_STEPS = {"tail_low": 0.01, "tail_margin": 0.01, "sink_low": 0.1, "sink_high": 0.1}
+
+
+def mirror_ranges(reports):
+    """The union of the ranges that the core gives the mirror outputs over every corner, rounded outward."""
+    if not reports:
+        raise SizingError("no corner reports to take the mirror ranges from")
+    tail_low = min(report.ranges["itail"][0] for report in reports)
+    tail_margin = min(report.corner.vdd - report.ranges["itail"][1] for report in reports)
+    thermal = [(report, spice.thermal_voltage(report.corner.temp)) for report in reports]
+    sink_low = min(min(report.ranges[name][0] for name in ("isink1", "isink2")) / ut for report, ut in thermal)
+    sink_high = max(max(report.ranges[name][1] for name in ("isink1", "isink2")) / ut for report, ut in thermal)
+    values = {"tail_low": tail_low, "tail_margin": tail_margin, "sink_low": sink_low, "sink_high": sink_high}
+    rounded = {}
+    for name, value in values.items():
+        step = RANGE_STEPS[name]
+        rounded[name] = round((math.ceil if name == "sink_high" else math.floor)(value / step - 1e-9) * step, 6)
+    if rounded["tail_low"] <= 0 or rounded["tail_margin"] <= 0 or not 0 < rounded["sink_low"] < rounded["sink_high"]:
+        raise SizingError(f"the core gives the mirror outputs ranges that cannot be swept: {rounded}")
+    return rounded
+
+
+def bench_text(text, ranges):
+    """The mirror bench with its range settings set to the core's."""
+    for name, value in ranges.items():
+        pattern = re.compile(rf"(?m)^set {name} = .*$")
+        if len(pattern.findall(text)) != 1:
+            raise SizingError(f"the mirror bench sets {name} {len(pattern.findall(text))} times, not once")
+        text = pattern.sub(f"set {name} = {value:g}", text)
+    return text

@@ -35,7 +35,7 @@ def region(device, values, corner):
     return f"{level}, {'saturated' if abs(values['vds']) >= values['vdsat'] else 'triode'}"
 
 
-def text(targets, result, reports, core, mirrors):
+def text(targets, result, reports, core, mirrors, ranges):
     from trisub.sizing.sizer import MISMATCH_CORNER, NOMINAL
 
     nominal = next(report for report in reports if report.corner.name == NOMINAL)
@@ -159,6 +159,9 @@ def text(targets, result, reports, core, mirrors):
                         f"{report.ranges['isink1'][0] / ut:.2f} to {report.ranges['isink1'][1] / ut:.2f}",
                         f"{report.ranges['isink2'][0] / ut:.2f} to {report.ranges['isink2'][1] / ut:.2f}"))
     lines += rows(("Corner", "itail (V)", "VDD - itail at most (V)", "isink1 (U_T)", "isink2 (U_T)"), entries)
+    lines += [f"The mirror bench sweeps the union of these ranges, rounded outward: the tail from {ranges['tail_low']:g} V to "
+              f"VDD - {ranges['tail_margin']:g} V, and each sink from {ranges['sink_low']:g} U_T to {ranges['sink_high']:g} U_T. "
+              "trisub size writes these four settings into the bench.", ""]
 
     lines += ["Offset step across the hand-over", "--------------------------------", "",
               "The bound is the step in offset whose second to fifth harmonics reach the THD limit on the sine, with the step at the corner's own "

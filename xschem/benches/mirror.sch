@@ -48,14 +48,18 @@ Bcelsius celsius 0 v=temper
 * The outputs' sources start at 0 V, and the control block sets them from the values below.
 
 .control
-* copy ratios, and each output's range and nominal voltage (the sinks' in U_T)
+* copy ratios and each output's nominal voltage (the sinks' in U_T)
 set tail_ratio = 4
 set sink_ratio = 3
-set tail_margin = 0.1
 set tail_offset = 0.25
-set sink_low = 4
 set sink_nominal = 5
-set sink_high = 6.5
+
+* ranges that the core gives the outputs over every corner, written by trisub size: the tail from
+* tail_low to VDD - tail_margin, the sinks from sink_low to sink_high U_T
+set tail_low = 0.43
+set tail_margin = 0.13
+set sink_low = 3.4
+set sink_high = 5.3
 
 * read the reference, U_T and VDD
 op
@@ -84,7 +88,7 @@ echo isink2_na = $&isink2_na
 echo idd_na = $&idd_na
 
 * sweep itail over its range, sourced into the pin
-let low = $tail_margin
+let low = $tail_low
 let high = $supply - $tail_margin
 let step = (high - low)/ceil((high - low)/1m)
 let stop = high + step/2
