@@ -81,9 +81,6 @@ def test_fit_refuses_bad_values(capacitances, resistances):
         passives.fit("typ", 27, capacitances, resistances)
 
 
-@pytest.mark.xfail(raises=IndexError, strict=True,
-                   reason="listed miss: fit counts the four values together, so three capacitances and one "
-                          "resistance pass its check and fail on an index")
 def test_fit_refuses_three_capacitances_and_one_resistance():
     print("fitting three capacitances and one resistance")
     with pytest.raises(PassiveError):

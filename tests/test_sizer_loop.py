@@ -134,8 +134,6 @@ def test_changed_dict_with_a_new_key():
     assert sizer.changed(None, {"a": 1.0}) == math.inf
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: changed reads only the new dict's keys, so a value "
-                                       "that the new dict drops counts as no change")
 def test_changed_dict_with_a_dropped_key():
     print("a key that the new dict lacks")
     assert sizer.changed({"a": 1.0, "b": 2.0}, {"a": 1.0}) == math.inf

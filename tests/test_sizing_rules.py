@@ -77,9 +77,6 @@ def test_current_just_inside_the_tables_reach_is_found():
         assert found["id"] == pytest.approx(current, rel=1e-6)
 
 
-@pytest.mark.xfail(raises=TableError, strict=True,
-                   reason="listed miss: point_at_current lets a TableError through where the lowest V_GS of the "
-                          "native device's table has a gm/ID above 1/U_T, so the caller gets no RuleError")
 def test_current_under_the_native_tables_reach_is_refused():
     print("nfet_03v3_nvt 0.42/0.9 at V_DS 0.01 V and 1e-20 A a finger")
     with pytest.raises(RuleError):

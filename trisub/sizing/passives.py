@@ -69,7 +69,7 @@ def fit(kind, temp, capacitances, resistances):
     """Area and perimeter density from two square plates, and resistance per um and of the ends from two lengths."""
     (small, large), (short, long) = PLATES, LENGTHS
     values = list(capacitances) + list(resistances)
-    if len(values) != 4 or not all(math.isfinite(value) and value > 0 for value in values):
+    if len(capacitances) != 2 or len(resistances) != 2 or not all(math.isfinite(value) and value > 0 for value in values):
         raise PassiveError(f"passives at {kind} {temp:g} C read {values}, which are not four positive values")
     # C = a s^2 + 4 p s for a square plate of side s
     area = (capacitances[1] / large - capacitances[0] / small) / (large - small)

@@ -32,17 +32,20 @@ def point_at_current(model, process, temp, w, l, vds, current, vsb=0.0):
     except TableError as error:
         raise RuleError(str(error)) from None
     low, high = float(curve.vgs[0]), float(curve.vgs[-1])
-    if curve.at_vgs(high)["id"] < current:
-        raise RuleError(f"{model} {w:g}/{l:g} carries under {current * 1e9:.4g} nA a finger even at V_GS {high:g} V")
-    if curve.at_vgs(low)["id"] > current:
-        raise RuleError(f"{model} {w:g}/{l:g} carries over {current * 1e9:.4g} nA a finger already at V_GS {low:g} V")
-    for _ in range(BISECTIONS):
-        middle = (low + high) / 2
-        if curve.at_vgs(middle)["id"] < current:
-            low = middle
-        else:
-            high = middle
-    return curve.at_vgs((low + high) / 2)
+    try:
+        if curve.at_vgs(high)["id"] < current:
+            raise RuleError(f"{model} {w:g}/{l:g} carries under {current * 1e9:.4g} nA a finger even at V_GS {high:g} V")
+        if curve.at_vgs(low)["id"] > current:
+            raise RuleError(f"{model} {w:g}/{l:g} carries over {current * 1e9:.4g} nA a finger already at V_GS {low:g} V")
+        for _ in range(BISECTIONS):
+            middle = (low + high) / 2
+            if curve.at_vgs(middle)["id"] < current:
+                low = middle
+            else:
+                high = middle
+        return curve.at_vgs((low + high) / 2)
+    except TableError as error:
+        raise RuleError(f"{model} {w:g}/{l:g} at {current * 1e9:.4g} nA a finger: {error}") from None
 
 
 def saturation_voltage(model, process, temp, w, l, current, fraction=0.98, vsb=0.0):

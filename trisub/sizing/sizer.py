@@ -233,6 +233,8 @@ def closest_ratio(ratio, least):
 def changed(old, new):
     """The largest relative change between two values or two dicts of values."""
     if isinstance(new, dict):
+        if old is not None and set(old) - set(new):
+            return math.inf
         return max((changed((old or {}).get(key), value) for key, value in new.items()), default=0.0)
     if old is None:
         return math.inf
