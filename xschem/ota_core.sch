@@ -86,7 +86,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 640 0 0 {name=M7C
 W=1
 L=8
 nf=1
-mult=39
+mult=40
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -102,7 +102,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=M8C
 W=1
 L=8
 nf=1
-mult=39
+mult=40
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -134,7 +134,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1440 0 0 {name=M5
 W=1
 L=2
 nf=1
-mult=5
+mult=10
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -150,7 +150,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1280 0 0 {name=M6
 W=1
 L=2
 nf=1
-mult=5
+mult=10
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -303,8 +303,8 @@ N 1760 30 1760 90 {lab=qfg}
 C {lab_pin.sym} 1760 90 3 0 {name=l70 sig_type=std_logic lab=qfg}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 0 0 0 {name=CC
 model=cap_mim_m3_1
-W=39.05
-L=39.05
+W=39.16
+L=39.16
 MF=1
 spiceprefix=X
 }
@@ -313,7 +313,7 @@ C {lab_pin.sym} 1960 -90 1 0 {name=l71 sig_type=std_logic lab=nc}
 N 1960 30 1960 90 {lab=out}
 C {lab_pin.sym} 1960 90 3 0 {name=l72 sig_type=std_logic lab=out}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2160 0 0 0 {name=RC
-L=62.6
+L=62.34
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1

@@ -52,6 +52,9 @@ PLAN_REPLICA_DROP = 0.035
 # The replica MSR carries this share of the reference (MB9 against the V_BN diode)
 REPLICA_SHARE = 0.5
 
+# Slope factor that turns a V_GS step into a width ratio in weak inversion
+SLOPE_FACTOR = 1.3
+
 # The NMOS pair's tail ratio is searched inside these bounds
 RATIO_RANGE = (0.2, 2.0)
 SWITCH_FINGERS_LIMIT = 256
@@ -76,6 +79,7 @@ class Bias:
     replica_drop: float
     measured: bool = False
     headroom_correction: dict = dataclasses.field(default_factory=dict)
+    cascode_widening: float = 1.0
 
 
 def plan_bias(targets):
@@ -154,6 +158,27 @@ def measured_headroom(targets, op, corner, mirrors):
     return corner.vdd - sweep.nodes["itail"][top] - saturation
 
 
+def sink_shortfall(targets, op, corner, mirrors):
+    """How far the lower sink node falls under the sink's own saturation voltage over the sweep, in V."""
+    sink = mirrors.device("M4")
+    saturation = saturation_of("M4", sink.unit, corner, targets.amps("sink"), sink.fingers, targets.limits["saturation_fraction"])
+    return saturation - min(op.sweep.nodes["isink1"].min(), op.sweep.nodes["isink2"].min())
+
+
+def cascode_widening(targets, ops, corners, mirrors, widening):
+    """The factor on the NMOS cascodes' gm/ID fingers that lifts the sinks to their saturation voltage at every corner.
+
+    A wider M5 and M6 take less V_GS from V_CN, n U_T ln(k) for k times the width in weak
+    inversion, and leave it to the sinks. The factor only grows, so that the loop settles.
+    """
+    wanted = widening
+    for corner in corners:
+        shortfall = sink_shortfall(targets, ops[corner.name], corner, mirrors)
+        if shortfall > 0:
+            wanted = max(wanted, widening * math.exp(shortfall / (SLOPE_FACTOR * spice.thermal_voltage(corner.temp))))
+    return wanted
+
+
 def headroom_correction(targets, ops, corners, mirrors, switch_fingers, bias):
     """What the operating point adds to the table rule's MTP margin, the worst supply of each process and temperature.
 
@@ -200,7 +225,8 @@ def size_core(targets, bias, mirrors, m10_fingers=None):
     notes["switch_margins"] = margins
 
     # Size the cascodes and the top mirror at their middle hand-over currents
-    fingers["M5"] = fingers["M6"] = fingers_at_gm_id(groups["casc_n"], targets.amps("sink"), bias.vds["M6"], bias.vsb["M6"], "M5")
+    least = fingers_at_gm_id(groups["casc_n"], targets.amps("sink"), bias.vds["M6"], bias.vsb["M6"], "M5")
+    fingers["M5"] = fingers["M6"] = max(least, round(least * bias.cascode_widening))
     fingers["M7"] = fingers["M8"] = fingers_at_gm_id(groups["top"], bias.top_current, bias.vds["M7"], name="M7")
     fingers["M7C"] = fingers["M8C"] = fingers_at_gm_id(groups["casc_p"], bias.cascode_current, bias.vds["M8C"], name="M7C")
 
@@ -537,6 +563,7 @@ def size(targets, max_passes=10, log=print):
             f"{min(found.pm_deg for found in predictions.values()):.2f} deg")
         bias = relative_bias(ops[NOMINAL], nominal_vdd)
         bias.headroom_correction = headroom_correction(targets, ops, lock, mirrors, fingers["MSW"], state["bias"])
+        bias.cascode_widening = cascode_widening(targets, ops, lock, mirrors, state["bias"].cascode_widening)
         following = {"fingers": fingers, "notes": notes, "ca": smalls[NOMINAL].ca_raw, "cc": cc, "rc": rc, "cq": drawn_cq,
                      "passives": passives, "bias": bias, "m10": fingers["M10"], "ops": ops,
                      "smalls": smalls, "predictions": predictions}
@@ -617,6 +644,12 @@ def corner_report(targets, result, corner, core, mirrors):
     low = int(numpy.argmin(sweep.input))
     pair_saturation = saturation_of("MP2", device["MP2"].unit, corner, targets.amps("tail") / 2, device["MP2"].fingers, fraction)
     found.append(checks.saturation(corner.name, "MP2", [sweep.nodes["itail"][low] - sweep.nodes["isink2"][low]], pair_saturation))
+
+    # Sinks over the sweep, against their own saturation voltage
+    sink = device["M4"]
+    sink_saturation = saturation_of("M4", sink.unit, corner, targets.amps("sink"), sink.fingers, fraction)
+    lowest = numpy.minimum(sweep.nodes["isink1"], sweep.nodes["isink2"])
+    found.append(checks.saturation(corner.name, "sinks", lowest, sink_saturation))
 
     # Top cascode headroom and the QFG offset
     found.append(checks.headroom(corner.name, vdd - op.nodes["a"], saturations["M8"], saturations["M8C"], limits["headroom_margin_v"]))
@@ -733,7 +766,7 @@ def mirror_ranges(reports):
     rounded = {}
     for name, value in values.items():
         step = RANGE_STEPS[name]
-        rounded[name] = round((math.ceil if name == "sink_high" else math.floor)(value / step - 1e-9) * step, 6)
+        rounded[name] = round((math.ceil if name == "sink_high" else math.floor)(round(value / step, 6)) * step, 6)
     if rounded["tail_low"] <= 0 or rounded["tail_margin"] <= 0 or not 0 < rounded["sink_low"] < rounded["sink_high"]:
         raise SizingError(f"the core gives the mirror outputs ranges that cannot be swept: {rounded}")
     return rounded

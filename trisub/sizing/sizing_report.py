@@ -145,8 +145,9 @@ def text(targets, result, reports, core, mirrors, ranges):
     for report in reports:
         by_name = {check.name: check for check in report.checks}
         entries.append((report.corner.name, *(f"{by_name[name].value * 1e3:.0f} / {by_name[name].limit * 1e3:.0f}"
-                                              for name in ("vsd_m7", "vsd_m7c", "vsd_m8", "vsd_m8c", "vsd_mtp", "vsd_mp2", "vsg9_headroom"))))
-    lines += rows(("Corner (mV)", "M7", "M7C", "M8", "M8C", "MTP at full hand-over", "MP2 at the lowest input", "V_SG9 against M8 + M8C + margin"),
+                                              for name in ("vsd_m7", "vsd_m7c", "vsd_m8", "vsd_m8c", "vsd_mtp", "vsd_mp2", "vsd_sinks", "vsg9_headroom"))))
+    lines += rows(("Corner (mV)", "M7", "M7C", "M8", "M8C", "MTP at full hand-over", "MP2 at the lowest input", "Sinks (M3, M4)",
+                   "V_SG9 against M8 + M8C + margin"),
                   entries)
 
     lines += ["Mirror output ranges", "--------------------", "",

@@ -58,8 +58,8 @@ set sink_nominal = 5
 * tail_low to VDD - tail_margin, the sinks from sink_low to sink_high U_T
 set tail_low = 0.43
 set tail_margin = 0.13
-set sink_low = 3.4
-set sink_high = 5.3
+set sink_low = 4.2
+set sink_high = 6.2
 
 * read the reference, U_T and VDD
 op
