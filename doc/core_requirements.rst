@@ -1,7 +1,7 @@
 Requirements on the core
 ========================
 
-The cell ``ota_core`` is not built yet. This page holds the rules that it must meet, so that the mirror network and the reviews stay consistent with it. Each rule is checked by the bench named beside it once the core exists.
+These are the rules that the first mirror network set for the core before the core existed. ``trisub size`` now sizes the core and the mirror units together and checks the rules at every corner, and ``doc/core.rst`` and ``doc/sizing.rst`` give what it chose. Where the sizer changed a rule below (the switch's width, the cascodes' fingers, MSR's and MB7's units, the sinks' ranges), those pages hold the current value and this page the first one.
 
 Interface to the mirror network
 -------------------------------

@@ -19,12 +19,12 @@ First review
      - Doubling the slope factor n halves the gm/ID target, but C_c follows and GBW stays above 60 kHz, so the fault may not fail. A finger under 0.42 um would crash ngspice instead of failing a row.
      - Serious
      - The sizer rounds W to legal fingers, and C_c follows the worst-corner phase margin. A surviving fault stands on the list of misses with its analysis. The design is not weakened to catch it.
-     - Not yet covered. The fault entry comes with the sizer.
+     - Partly. The sizer rounds every device to whole unit fingers and refuses a width that rounds under one finger (``tests/test_sizing_rules.py``), and C_c follows the worst predicted phase margin. The n fault comes with the ac bench, since spec:gbw has no bench yet.
    * - R2
      - At ff -40 C with low MIM and poly and 15 % more C_A after extraction, a 60 degree design at tt gives about 54.5 degrees, under the 55 degree row.
      - Serious
      - The sizer predicts each corner and crossing with its own passives and designs for 60 degrees at the worst. A triode-MOS R_c is the fall-back.
-     - Not yet covered. The loop bench at 15 corners comes with the core, the predict bench and the crossing run with the sizer.
+     - Partly. ``trisub size`` predicts all 15 corners and four crossings with their own MIM and poly values and C_A raised by 15 %, and solves C_c for 60 deg at the worst, which is the ff85_1v08 crossing (``doc/sizing.rst``). The loop bench comes with the core's benches.
    * - R3
      - gm1/(2 pi C_c) is the asymptote, and the unity-gain crossing lies 13 % to 29 % lower, so predicted_gbw fails when the two are compared.
      - Serious
@@ -34,7 +34,7 @@ First review
      - Junction leakage and ngspice's gmin set the quasi-floating gate, which moves the output current by up to 53 times with a PMOS pseudo-resistor whose well is at vdd.
      - Serious
      - R_QFG is a PMOS pair in its own n-well at V_BN. The op bench prints V(qfg) - V_BN and runs again with gmin at 1e-15.
-     - Not yet covered. The op bench and the gmin test come with the core.
+     - Partly. R_QFG is two PMOS devices in their own n-well at V_BN, gates at vss. The sizer holds V(qfg) - V_BN within 20 mV at every corner at gmin 1e-12 and 1e-15 (under 0.03 mV), and the op bench prints qfg_offset_mv for sign-off. The supply-step benches come with the core.
    * - R5
      - At the ss -40 C crossing neither 40/1 input pair conducts over a band of common mode, and a fixed V_SW leaves a window of 0.46 V to 0.57 V at sf and 1.08 V.
      - Serious
@@ -49,7 +49,7 @@ First review
      - The top mirror carries 300 nA - I_P + I_N, so the tt supply current is 775 nA to 1175 nA, and channel-length modulation at L = 1 um adds up to 31 %.
      - Serious
      - Every mirror device of ``ota_mirrors`` has L = 8 um, and the bias devices L = 2 um. The network draws 382 nA at tt with its outputs at nominal.
-     - Partly. The mirror sweep gives the network's own current. The supply_current row and the sizer's worst-common-mode test come with the core and the sizer.
+     - Partly. The sizer reads the supply current over the input sweep at every corner and holds it at 1350 nA (942 nA to 1144 nA at the worst common mode), and the op bench holds the schematic to the 1500 nA row at VDD/2 (777.9 nA to 1026.4 nA). ``tests/test_sizing_checks.py`` picks the worst common mode in both orders and fails 1350.1 nA.
    * - B3
      - A 3 sigma offset of 3 mV needs about 2400 um^2 for each input device, which moves the top mirror's pole to about 140 kHz.
      - Moderate
@@ -63,8 +63,8 @@ First review
    * - O1
      - Node A sits at VDD - V_SG9, so M8 and M8C share too little voltage at fs and ss85, and dc_gain fails.
      - Serious
-     - The sizer holds V_SG9 above both saturation voltages plus 50 mV. V_CP comes from a PMOS self-cascode in ``ota_mirrors`` (MB7 over MB7T1 and MB7T2), whose drop tracks U_T.
-     - Partly. The design note gives M8's drain-source voltage with the assumed cascode (about 5 U_T). The op bench check at 4 U_T and dc_gain at 15 corners come with the core.
+     - The sizer holds V_SG9 above both saturation voltages plus 50 mV. V_CP comes from a PMOS self-cascode in ``ota_mirrors`` (MB7 at L = 20 um over MB7T1 and MB7T2 in the top mirror's unit).
+     - Partly, and missed. The sizer checks V_SG9 against the saturation voltages of M8 and M8C plus 50 mV at every corner: 19 mV to 32 mV short at fs27 and 83 mV at the ff85_1v08 crossing. A pfet_01v8 top mirror and dropping the top cascode were run and the choice is recorded in ``doc/core.rst`` (Top cascode headroom). The misses stand in ``signoff/pending``.
    * - O2
      - A replica from vdd puts V_SW above the point where MTP leaves saturation, so the tail collapses before the switch conducts.
      - Serious
@@ -74,7 +74,7 @@ First review
      - The quasi-floating-gate divider cuts gm10 to 0.67 of its value and adds about 0.33 pF at node A, so phase margin falls from 63 to 46 degrees.
      - Serious
      - gm2 = gm9 + k gm10 with k read from the operating point, and C_QFG is sized for k of at least 0.85.
-     - Partly. ``second_stage_gm`` takes k from ``qfg_divider``, and ``first_stage_capacitance`` adds C_QFG in series with the QFG node to node A (``trisub/sizing/equations.py``). ``tests/test_prediction.py`` reproduces the review's 63 and 46 degrees with the small-signal model (62.8 and 46.0). The loop and predict benches come with the core and the sizer.
+     - Partly. The sizer reads C_QFG's partner node from the operating point at every corner and sizes C_QFG for k of at least 0.85 at all of them (k 0.850 to 0.882), and takes both terms into gm2 and C_A. ``tests/test_operating.py`` holds C_A from the read-back to an AC reading of node A within 10 %. ``tests/test_prediction.py`` reproduces the review's 63 and 46 degrees. The loop and predict benches come with the core's benches.
    * - O4
      - The vdd ramp leaves about 0.6 V on the quasi-floating gate, which leaks away in 10 ms at tt and 0.26 s at sf.
      - Moderate
@@ -84,12 +84,65 @@ First review
      - With MTP four times wider, the extra tail current flows only where the switch passes it at VDD/2, so the fault can pass.
      - Moderate
      - The sizer reports the faulted split for each corner, and a survivor stands on the list of misses.
-     - Not yet covered. The fault entry comes with the core.
+     - Covered. The fault ``tail_four_times_wider`` is a [[fault]] entry. Sign-off catches it at sf27_1v08 alone (1549.9 nA), and the split at the 14 corners where it survives stands in ``doc/core.rst``.
    * - O6
      - Without ``set ngbehavior=hsa`` a device written with nf takes the wrong model bin, and the micro-binned models move with the finger width.
      - Serious
      - Every ngspice run of the project writes a ``.spiceinit`` with ``set ngbehavior=hsa``. Every device of ``ota_mirrors`` is a number of identical unit fingers, drawn the same in schematic and layout. Even with hsa, a device written with nf takes another model bin than its single fingers at the process corners (1.09 at ss, 0.95 at ff, 1.17 at sf and 0.93 at fs for 16 fingers of pfet_01v8_lvt, in ``doc/probes/finger_corners.txt``), while the form W = unit, nf = 1, m = fingers agrees exactly. The schematic therefore writes every device in that form.
      - ``tests/test_finger_form.py`` holds the drain current of MTP from the schematic and from the extracted layout within 1 % at tt, ss, ff, sf and fs. The gm/ID tables are built from single fingers in the schematic's form with hsa (``doc/tables.rst``). ``tests/test_tables.py`` holds 16 fingers of pfet_01v8_lvt written as W = 1, nf = 1, m = 16 at ss85 to 16 times the table's finger within 0.1 %, shows that W = 16, nf = 16 differs by more than 2 % there, and holds the lookup to 22 fresh single-device operating points off the grid within 2 % in id and gm and 5 % in gds. The predict bench comes with the sizer.
+
+Review of the mirror network as built
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The mirror bench swept the tail from 0.1 V to VDD - 0.1 V, while the core holds it between 0.43 V and VDD - 0.114 V, where MTP loses 3 % to 5 %.
+     - Serious
+     - The sizer writes the ranges that the core gives each output over every corner into the mirror bench.
+     - Covered. ``trisub size`` sets the tail from 0.43 V to VDD - 0.13 V and the sinks from 4.2 U_T to 6.2 U_T, and mirror_copy is 3.40 % to 3.78 % there, always at the tail's top end (stretch row, missed). MSW is sized so that MTP keeps its own saturation voltage with the whole tail at every corner, and M5 and M6 are widened until the sinks keep theirs.
+   * - M2
+     - The sinks at gm/ID 21 to 28 S/A set the offset, 3.2 mV to 4.5 mV at 3 sigma alone.
+     - Serious
+     - The sizer owns the sinks and trades their gm/ID against area.
+     - Not met. The sinks keep the first cell's unit, and the sizer's Pelgrom estimate gives the offset step across the hand-over at 8.3 mV to 13.6 mV at 3 sigma, most of it from the top mirror (``doc/core.rst``). It stands in ``signoff/pending``.
+   * - M3
+     - The sinks were swept from 4 U_T to 6.5 U_T, but the core holds them between 4.11 U_T and 5.93 U_T.
+     - Moderate
+     - As M1.
+     - Covered, as M1.
+   * - M4
+     - V_CP from a self-cascode referenced to vdd starves M8C at fs.
+     - Serious
+     - V_CP follows the top mirror: MB7T1 and MB7T2 take M7's unit and MB7 a long unit.
+     - Partly. M8C and M7C keep their saturation voltage at every lock corner, but M7 and M8 are up to 74 mV short at 14 of the 15 (``doc/sizing.rst``, ``signoff/pending``).
+   * - M5
+     - M10 copies V_BN at another V_DS than MB3, so it carries 325 nA to 353 nA.
+     - Moderate
+     - The sizer sizes M10 on its operating-point current.
+     - Covered. M10 carries 284.4 nA to 309.0 nA over the 15 corners, and the op bench prints iout_na.
+   * - M6
+     - The tail misses 2 % at the bottom of its range too, and 0.1 V across MTP still loses 3.7 % to 4.1 %.
+     - Minor
+     - MSW is sized for the tail's saturation, and the bench reports the error at both ends.
+     - Partly. The switch rule holds MTP at its own saturation voltage at full hand-over at every lock corner, and the mirror bench prints the error of each output over its range. The 2 % row is missed (M1).
+   * - M7
+     - The ibias pin's compliance and the V_SD floors were stated at tt alone.
+     - Minor
+     - The sizer reports the ibias pin at every corner and holds the V_SD floors with a 3 sigma mismatch margin at ss85_1v08.
+     - Partly. ``doc/sizing.rst`` gives the ibias pin at 0.40 V to 1.01 V over the corners and crossings. The margin is a Pelgrom estimate (7.5 mV), not a Monte Carlo.
+   * - M8
+     - MSR's bulk sits at vdd while the pair's well sits on its source.
+     - Minor
+     - The difference is stated.
+     - Stated in ``doc/core.rst``. MSR takes the pair's unit, so V_SW follows the pair's V_SG.
 
 Second review
 -------------
@@ -108,8 +161,8 @@ These cases came from reading the plan. Each was run as far as the built parts a
    * - S1
      - A supply step from 1.32 V to 1.08 V drags node A and, through C_QFG, the gate of M10 about 0.2 V down, so the output stage falls to a few nA and the follower loses its phase margin. The cut-off R_QFG needs tens of ms to restore the gate.
      - Serious
-     - Not built yet. The rule is written into the core's requirements in ``doc/core_requirements.rst``: R_QFG is biased weakly on, with a time constant of about 0.1 ms at every corner, and the core gets benches for a supply step and for recovery from output saturation.
-     - Not yet covered. The benches come with the core, and the case stands in ``signoff/pending``.
+     - R_QFG is two PMOS devices whose gates sit at vss, so they are weakly on. The core gets benches for a supply step and for recovery from output saturation.
+     - Partly. The sizer reports the time constant: 0.038 ms to 0.27 ms at tt, ss, ff and fs, but 5.0 ms at sf27 and 4.0 ms at ssm40_1v08, a listed miss. The benches come with the core's benches.
    * - S2
      - The V_SW replica's source node is set by the difference of two series current sources, so about 7 % of mismatch can collapse V_SW and hand the whole tail to the NMOS pair.
      - Serious
@@ -118,5 +171,71 @@ These cases came from reading the plan. Each was run as far as the built parts a
    * - S3
      - The follower's offset moves from the PMOS pair's to the NMOS pair's across the hand-over, which lies inside the THD sine. A change of 1.2 mV already breaks -60 dB, and about half of the parts exceed it.
      - Serious
-     - Not built yet. The rule is written into ``doc/core_requirements.rst``: the limit on the offset change across the hand-over follows from the THD row, the pairs, sinks and top mirror are sized to it, and THD is run over mismatch samples before layout.
-     - Not yet covered. The benches come with the core, and the case stands in ``signoff/pending``.
+     - The sizer computes the limit on the offset step at each corner's own hand-over from the THD row, and estimates the step's 3 sigma.
+     - Not met. The bound is 0.79 mV to 1.21 mV and the estimate 8.3 mV to 13.6 mV. THD over mismatch samples comes with the thd bench, and the case stands in ``signoff/pending``.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A wide switch in the pair's well adds about 29 pF to the tail, which cuts the rising slew to 6 mV/us.
+     - Serious
+     - MSW sits in its own well at vdd, at a shorter L than the pair, and the rising slew is predicted with C_tail.
+     - Partly. MSW is 19 fingers of 5/2 with its bulk at vdd. The sizer reads C_tail (0.28 pF to 1.02 pF, without the pair's n-well, which the schematic does not hold) and predicts 45.1 mV/us to 60.9 mV/us. The slew bench comes with the core's benches.
+   * - C2
+     - Five U_T does not saturate M8.
+     - Serious
+     - Each V_SD is held at the device's own 98 % saturation voltage at its largest current, from the tables.
+     - Covered by the sizer's check (missed for M7 and M8, see M4). ``tests/test_sizing_rules.py`` holds the table's saturation voltage to an ngspice sweep within 10 mV (229.5 mV against 222.2 mV), and ``tests/test_sizing_checks.py`` fails a V_SD 1 mV under it.
+   * - C3
+     - The sink window used the probe's pair.
+     - Serious
+     - The window is computed for the pair as sized, at L = 8 um, with the crossing included.
+     - Covered. The sizer checks MP2's V_SD against its own saturation voltage at the lowest input at every corner and crossing, and it holds.
+   * - C4
+     - The S3 bound assumes a centred hand-over.
+     - Moderate
+     - The bound is computed at each corner's own hand-over midpoint.
+     - Covered by the sizer (``trisub/sizing/checks.py``, tested against an FFT of the step). The step itself is missed (S3).
+   * - C5
+     - The tail misses 2 % even at 32 times.
+     - Moderate
+     - MTP's V_SD is checked at full hand-over against its own saturation voltage.
+     - Partly. The check holds at every lock corner. MB1 and MTP keep the first cell's 1/8 unit, so the row stays missed (M1).
+
+Feasibility of the whole OTA
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A 1:1 tail mirror fails THD, -58.0 dB at tt.
+     - Serious
+     - MSB/MSA is set for equal gm on both sides of the hand-over, from the tables.
+     - Partly. The sizer draws 11/16 = 0.688 against 0.689 wanted. The gm_cm and thd benches come with the core's benches.
+   * - F2
+     - Phase margin binds at ss85 with low passives.
+     - Serious
+     - The sizer predicts that crossing with its own passives, the triode-MOS R_c being the first remedy.
+     - Partly. The poly R_c holds 60 deg at every corner and crossing with C_c of 3.09 pF (60.6 deg at ss85_1v08 with low passives, 60.0 deg at ff85_1v08), so no remedy was needed. ngspice ignores the poly's temperature coefficient (``doc/core.rst``). The loop bench comes with the core's benches.
+   * - F3
+     - The strict V_SG9 rule cannot be held at fs27_1v08.
+     - Moderate
+     - Long cascodes. The sizer reports the shortfall and tries a pfet_01v8 top mirror and M9 before it accepts it.
+     - Covered by the record in ``doc/core.rst`` (Top cascode headroom): the shortfall is 32 mV at fs27_1v08 with 106.1 dB of predicted gain at the worst lock corner, the pfet_01v8 top mirror leaves node A at 0.03 V to 0.22 V, and dropping the cascode costs about 20 dB.

@@ -5,6 +5,58 @@ The cell ``ota_mirrors`` holds every current source of the OTA. A 50 nA referenc
 
 The sizes live in ``design/ota_mirrors.toml``. ``trisub schematic`` writes the xschem schematic from that file, and ``trisub layout`` draws the layout from the same file, so both show the same unit fingers.
 
+Sized by the sizer
+------------------
+
+``trisub size`` now owns ``design/ota_mirrors.toml`` together with the core's sizes (``doc/core.rst``). It keeps every copy ratio and every layout row of the first cell, and sets two units from the core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit
+     - Device
+     - First cell
+     - Sized
+     - Reason
+   * - pr
+     - MSR
+     - pfet_01v8_lvt 5/2
+     - 5/8, a finger of the PMOS pair
+     - V_SW follows the pair's V_SG, and sits about 90 mV lower at tt (0.722 V against 0.809 V).
+   * - pc
+     - MB7
+     - pfet_01v8_lvt 1/2
+     - 1/20, the cascodes' width
+     - V_CP leaves M8 more of V_SG9 (0.201 V at 250 nA against 0.139 V with the stand-in cascodes at tt).
+
+The tables and sections below the Ports table describe the first cell, and their figures are kept as its record. ``doc/mirrors_sweep.txt`` is written again by ``trisub sweep --write`` on the sized network, over the first ranges, so its V_CP and V_SW differ from the figures under Results at tt.
+
+The mirror bench now sweeps each output over the range that the core gives it, which the sizer reads from the follower's input sweep at the 15 corners and writes into the bench: the tail from 0.43 V to VDD - 0.13 V, and the sinks from 4.2 U_T to 6.2 U_T. Sign-off gives these errors over those ranges (commit 4e99cec, schematic-level core, extracted ota_mirrors). The worst output is the tail's top end at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tail error (%)
+     - Sink error at 1.08 V, 1.20 V, 1.32 V (%)
+   * - tt27
+     - 3.53
+     - 1.33, 1.63, 1.92
+   * - ss85
+     - 3.78
+     - 1.39, 1.65, 1.90
+   * - ffm40
+     - 3.41
+     - 1.73, 1.38, 1.66
+   * - sf27
+     - 3.69
+     - 1.22, 1.30, 1.62
+   * - fs27
+     - 3.40
+     - 1.77, 2.05, 2.33
+
+The tail loses the same share at every supply of a corner, because the bench leaves MTP the same 0.13 V at the top. The sinks hold 2 % except at fs27_1v20 and fs27_1v32. The first ranges gave 7.73 % at worst (ss85_1v08, tail at VDD - 0.1 V). The row is a stretch row and stays missed at 3.78 % (ss85).
+
 Ports
 -----
 
@@ -155,7 +207,7 @@ Hand calculation
 Compliance ranges
 -----------------
 
-The core presents these voltages to the current outputs over common mode and the 15 corners. The mirror bench sweeps each output over its range at every corner.
+These are the first bench's ranges, kept as the record of the first cell. The core presents these voltages to the current outputs over common mode and the 15 corners. The mirror bench sweeps each output over its range at every corner.
 
 The bench schematic ``xschem/benches/mirror.sch`` gives each number of the bench once: the reference current as the value of its source Iref, and the copy ratios, the ranges and the nominal voltages in its control block. It takes U_T at the run's temperature from ngspice's own constants. ``trisub sweep`` and the tests read the values from the netlisted bench and U_T from ``trisub.spice.thermal_voltage``. Tests hold the bench's reference and ratios to the design table and its U_T to the Python one at three corners.
 

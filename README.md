@@ -24,7 +24,7 @@ The package installs the command `trisub`, which takes one subcommand:
 
 | Subcommand | Result |
 |---|---|
-| `trisub size` | sizes the core and the mirror network from the targets in `design/ota.toml`, the gm/ID tables and the operating point at every corner, then rewrites the sizes, schematics and symbols and the sizing report `doc/sizing.rst` |
+| `trisub size` | sizes the core and the mirror network from the targets in `design/ota.toml`, the gm/ID tables and the operating point at every corner, then rewrites the sizes, schematics and symbols, the mirror bench's four range lines and the sizing report `doc/sizing.rst` |
 | `trisub schematic` | writes the schematics of `ota_mirrors`, `ota_core` and `ota` and the symbols of `ota_core` and `ota` into `xschem/` from the sizes in `design/ota_mirrors.toml` and `design/ota_core.toml` |
 | `trisub netlist` | netlists the cells and benches with xschem into `build/netlist/` and `build/benches/` |
 | `trisub layout` | writes the Magic script of `ota_mirrors` and runs Magic to make its GDS |
@@ -94,6 +94,7 @@ xschem writes no netlist until the folder `$HOME/.xschem` exists, so `trisub net
 |---|---|
 | `doc/mirrors.rst` | design note of the mirror network: current plan, hand calculation, sizes, compliance ranges and sweep results |
 | `doc/tables.rst` | the gm/ID tables: what they hold, how to build them and look a value up, accuracy and benchmark |
+| `doc/core.rst` | design note of the core and the sizer: the rules, the results against the plan's stand-in, the top cascode's headroom, the hand-over and the tail fault |
 | `doc/sizing.rst` | the sizing report that `trisub size` writes: targets, passes, device sizes, compensation, prediction and operating point at every corner, and the misses |
 | `doc/equations.rst` | the compensation equations, the thesis's worked example beside them, and the small-signal prediction against ngspice |
 | `doc/design_review.rst` | the review findings and the test or run that covers each |
