@@ -55,7 +55,7 @@ The loop stops when no finger count changes and C_A and C_c move by less than 1 
      - the least C_c whose worst predicted phase margin over the corners and crossings is 60 deg, R_c by the MCPZC cancellation rule at tt
      - 3.09 pF (39.16 um square), 0.46 MOhm (62.34 um of 0.35 um poly)
 
-In the mirror network the sizer sets three units and keeps every copy ratio and row. The V_SW replica MSR takes one finger of the PMOS pair's unit (5/8), so V_SW follows the pair's V_SG. The V_CP diode MB7 takes the cascodes' width at L = 20 um. MB7T1 and MB7T2 stay in the top mirror's unit. MSR's bulk stays at vdd while the pair's well sits on its source. The review measured that tying it to its source would raise V_SW by 9 mV to 11 mV (finding M8).
+MSW takes L = 2 um and sits in its own n-well at vdd, outside the pair's well, while MSR takes the pair's L of 8 um, so the two do not share one L. In the mirror network the sizer takes three units from the core and keeps every copy ratio and row. The V_SW replica MSR takes one finger of the PMOS pair's unit (5/8), so V_SW follows the pair's V_SG. The V_CP diode MB7 takes the cascodes' width at L = 20 um. MB7T1 and MB7T2 stay in the top mirror's unit. MSR's bulk stays at vdd while the pair's well sits on its source. The review measured that tying it to its source would raise V_SW by 9 mV to 11 mV (finding M8).
 
 Results
 -------

@@ -8,7 +8,7 @@ The sizes live in ``design/ota_mirrors.toml``. ``trisub schematic`` writes the x
 Sized by the sizer
 ------------------
 
-``trisub size`` now owns ``design/ota_mirrors.toml`` together with the core's sizes (``doc/core.rst``). It keeps every copy ratio and every layout row of the first cell, and sets two units from the core:
+``trisub size`` now owns ``design/ota_mirrors.toml`` together with the core's sizes (``doc/core.rst``). It keeps every copy ratio and every layout row of the first cell, and takes three units from the core. The unit pu follows the top mirror's, 1/8 as before, and two units changed:
 
 .. list-table::
    :header-rows: 1

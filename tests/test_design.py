@@ -84,8 +84,11 @@ def test_truncated_table_names_the_device(tmp_path):
 
 def test_garbled_table_names_the_line(tmp_path):
     path = tmp_path / "table.toml"
-    path.write_text(TABLE.read_text().replace('w = 1\nl = 8', 'w = 1 l = 8', 1))
-    assert "(at line 11, column 7)" in refusal(path)
+    text = TABLE.read_text()
+    line = text[:text.index('w = 1\nl = 8')].count("\n") + 1
+    print(f"joining the first w = 1 and l = 8, at line {line}, into one line")
+    path.write_text(text.replace('w = 1\nl = 8', 'w = 1 l = 8', 1))
+    assert f"(at line {line}, column 7)" in refusal(path)
 
 
 def test_missing_table_is_refused(tmp_path):

@@ -139,8 +139,8 @@ def test_every_row_is_tapped(drawn):
     ('pattern = "-21D-R-"', 'pattern = "-21DR--"', "unlike width"),
     ('model = "pfet_01v8_lvt"\nw = 5', 'model = "pfet_g5v0d10v5"\nw = 5', "no layout for the model"),
     ('ports = ["vdd", "vss", "ibias"', 'ports = ["vdd", "vss", "vnone", "ibias"', "connects to no device"),
-    ('w = 5\nl = 2', 'w = 5\nl = 0.35', "unit pr: L = 0.35 um is below"),
-    ('w = 5\nl = 2', 'w = 5\nl = 0.513', "unit pr: L = 0.513 um is not on the 5 nm grid"),
+    ('w = 5\nl = 8', 'w = 5\nl = 0.35', "unit pr: L = 0.35 um is below"),
+    ('w = 5\nl = 8', 'w = 5\nl = 0.513', "unit pr: L = 0.513 um is not on the 5 nm grid"),
 ])
 def test_a_bad_table_is_refused(tmp_path, old, new, complaint):
     with pytest.raises(design.DesignError, match=complaint):
@@ -150,7 +150,7 @@ def test_a_bad_table_is_refused(tmp_path, old, new, complaint):
 @pytest.mark.parametrize("size", ["w = 0.42\nl = 2", "w = 5\nl = 0.52"])
 def test_smallest_unit_is_drawn(tmp_path, size):
     print(f"drawing MSR with {size.replace(chr(10), ', ')}")
-    text, plan = layout.script_for(design.load(changed(tmp_path, "w = 5\nl = 2", size)))
+    text, plan = layout.script_for(design.load(changed(tmp_path, "w = 5\nl = 8", size)))
     row = row_named(plan, "pcasc")
     assert any(not finger.dummy and finger.device.name == "MSR" for finger in row.fingers)
     assert "begin fing_MSR\n" in text
@@ -163,7 +163,7 @@ def test_smallest_unit_is_drawn(tmp_path, size):
 def test_unit_just_under_the_limit_is_refused(tmp_path, size, complaint):
     print(f"drawing MSR with {size.replace(chr(10), ', ')}")
     with pytest.raises(design.DesignError) as refused:
-        layout.script_for(design.load(changed(tmp_path, "w = 5\nl = 2", size)))
+        layout.script_for(design.load(changed(tmp_path, "w = 5\nl = 8", size)))
     assert str(refused.value) == complaint
 
 

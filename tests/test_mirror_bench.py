@@ -11,15 +11,29 @@ CORNER = "tt27_1v20"
 VDD = 1.2
 THERMAL = spice.thermal_voltage(27)
 
-# Hand-computed figures of the stand-in cells at 1.2 V and 27 C
+# Stand-in cells at 1.2 V and 27 C: the figures at nominal, computed by hand, and each output's leak, as
+# (the rail it leaks to or is fed from, resistance). Every leak is linear, so each output's largest error
+# lies at one end of the range that the bench sweeps, and the expected error is worked out from that range.
 STAND_INS = {
-    "tail_worst": dict(copy_error_pct=2.75, worst_output=1, worst_v=1.1,
-                       itail_na=195.75, isink1_na=151.29325, isink2_na=150.64662, idd_na=250.0),
-    "sink1_worst": dict(copy_error_pct=1.82757, worst_output=2, worst_v=4 * THERMAL,
-                        itail_na=199.15, isink1_na=147.32331, isink2_na=151.29325, idd_na=252.67669),
-    "sink2_worst": dict(copy_error_pct=1.40102, worst_output=3, worst_v=6.5 * THERMAL,
-                        itail_na=197.875, isink1_na=150.64662, isink2_na=151.61656, idd_na=250.0),
+    "tail_worst": dict(itail_na=195.75, isink1_na=151.29325, isink2_na=150.64662, idd_na=250.0,
+                       leaks=(("vss", 200e6), ("vss", 100e6), ("vss", 200e6))),
+    "sink1_worst": dict(itail_na=199.15, isink1_na=147.32331, isink2_na=151.29325, idd_na=252.67669,
+                        leaks=(("vss", 1000e6), ("vdd", 400e6), ("vss", 100e6))),
+    "sink2_worst": dict(itail_na=198.11111, isink1_na=150.64662, isink2_na=151.61656, idd_na=250.0,
+                        leaks=(("vss", 450e6), ("vss", 200e6), ("vss", 80e6))),
 }
+
+
+def hand_errors(leaks, settings):
+    """(error in %, voltage) of the tail and both sinks at the worst end of each range that the bench sweeps."""
+    ranges = [(settings["tail_low"], VDD - settings["tail_margin"])] + [(settings["sink_low"] * THERMAL, settings["sink_high"] * THERMAL)] * 2
+    targets = [settings["tail_ratio"] * settings["reference"]] + [settings["sink_ratio"] * settings["reference"]] * 2
+    found = []
+    for (rail, resistance), (low, high), target in zip(leaks, ranges, targets):
+        volts = high if rail == "vss" else low
+        across = volts if rail == "vss" else VDD - volts
+        found.append((across / resistance / target * 100, volts))
+    return found
 
 
 @pytest.fixture(scope="module")
@@ -39,21 +53,26 @@ def settings(netlists):
 
 
 @pytest.mark.parametrize("case", sorted(STAND_INS))
-def test_stand_in(case, netlists, tmp_path):
+def test_stand_in(case, netlists, settings, tmp_path):
     _, decks = netlists
     print(f"running the mirror bench on stand-in {case}")
     figures = bench.run("mirror", CORNER, CASES / f"{case}.spice", tmp_path, decks)
     print(figures)
     expected = STAND_INS[case]
-    assert figures["worst_output"] == expected["worst_output"]
-    assert figures["copy_error_pct"] == pytest.approx(expected["copy_error_pct"], rel=1e-4)
-    assert figures["worst_v"] == pytest.approx(expected["worst_v"], abs=1e-5)
+    errors = hand_errors(expected["leaks"], settings)
+    worst = max(range(3), key=lambda index: errors[index][0])
+    print(f"by hand: {', '.join(f'{error:.5f} % at {volts:.5f} V' for error, volts in errors)}; output {worst + 1} is the worst")
+    assert case == ("tail_worst", "sink1_worst", "sink2_worst")[worst], "the stand-in no longer has its own output as the worst"
+    assert figures["worst_output"] == worst + 1
+    assert figures["copy_error_pct"] == pytest.approx(errors[worst][0], rel=1e-4)
+    assert figures["worst_v"] == pytest.approx(errors[worst][1], abs=1e-5)
     for name in ("itail_na", "isink1_na", "isink2_na", "idd_na"):
         assert figures[name] == pytest.approx(expected[name], rel=1e-5), name
 
-    # Hold each output's own figure to the overall worst
+    # Hold each output's own figure to its hand value and the overall worst to the largest
     each = [figures["tail_error_pct"], figures["sink1_error_pct"], figures["sink2_error_pct"]]
-    assert each[expected["worst_output"] - 1] == pytest.approx(expected["copy_error_pct"], rel=1e-4)
+    for found, (error, _) in zip(each, errors):
+        assert found == pytest.approx(error, rel=1e-4)
     assert max(each) == pytest.approx(figures["copy_error_pct"], rel=1e-9)
 
 
@@ -225,7 +244,7 @@ def test_thermal_voltage_follows_the_corner(case, corner, output, edge, netlists
 @pytest.mark.parametrize("old, new, message", [
     ("set tail_ratio = 4\n", "", "sets tail_ratio 0 times"),
     ("set sink_ratio = 3\n", "set sink_ratio = 3\nset sink_ratio = 3\n", "sets sink_ratio 2 times"),
-    ("set sink_low = 4\n", "set sink_low = four\n", "sink_low to 'four', which is not a number"),
+    ("set sink_nominal = 5\n", "set sink_nominal = five\n", "sink_nominal to 'five', which is not a number"),
     ("Iref ibias 0 50n\n", "Iref ibias 0 fifty\n", "not a SPICE number"),
     ("Iref ibias 0 50n\n", "", "0 sources Iref"),
 ])
