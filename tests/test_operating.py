@@ -9,7 +9,7 @@ import numpy
 import pytest
 
 from trisub import bench, design, netlist, spice
-from trisub.sizing import corners, equations, operating
+from trisub.sizing import corners, equations, operating, sizer
 from trisub.sizing.operating import OperatingError
 
 CASES = Path(__file__).parent / "cases" / "operating"
@@ -29,6 +29,10 @@ CAPACITANCE_TOLERANCE = 0.1
 
 # Frequency of the node A reading: above the QFG node's corner, below the cascodes' source poles
 PROBE_FREQUENCY = 1e6
+
+# r_o1 is read where node A's conductance is at least ten times its susceptance, and held to 10 %
+RESISTANCE_FREQUENCY = 0.01
+RESISTANCE_TOLERANCE = 0.1
 
 
 @pytest.fixture(scope="module")
@@ -84,11 +88,9 @@ def held_core(cells, folder):
     (folder / "ota_core.spice").write_text("\n".join(kept) + "\n")
 
 
-def test_first_stage_capacitance_against_ac(point, cells, tmp_path):
-    predicted = operating.first_stage_capacitance(point)
-
-    # Hold out at its operating point, which breaks the loop at AC
-    folder = spice.prepare(tmp_path / "held")
+def held_reading(point, cells, folder, frequency):
+    """Node A's voltage with the loop held, and its capacitance and conductance at one frequency."""
+    folder = spice.prepare(folder)
     operating.cells(folder, cells)
     held_core(cells, folder)
     deck = f"""* node A with the loop held
@@ -105,16 +107,21 @@ set numdgt = 12
 op
 let held_a = v(xdut.xcore.a)
 print held_a
-ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}
+ac lin 1 {frequency:g} {frequency:g}
 let admittance = 1/v(xdut.xcore.a)
-let capacitance = imag(admittance)/(2*pi*{PROBE_FREQUENCY:g})
+let capacitance = imag(admittance)/(2*pi*{frequency:g})
 let conductance = real(admittance)
 print capacitance conductance
 .endc
 .end
 """
-    print(f"running node A with C_c's branch out and out held at {point.nodes['out']:.6f} V, {PROBE_FREQUENCY:g} Hz")
-    figures = spice.figures(spice.run(deck, folder, "held"))
+    print(f"running node A with C_c's branch out and out held at {point.nodes['out']:.6f} V, {frequency:g} Hz")
+    return spice.figures(spice.run(deck, folder, "held"))
+
+
+def test_first_stage_capacitance_against_ac(point, cells, tmp_path):
+    predicted = operating.first_stage_capacitance(point)
+    figures = held_reading(point, cells, tmp_path / "held", PROBE_FREQUENCY)
     simulated = figures["capacitance"]
     print(f"  node A {figures['held_a']:.6f} V held, {point.nodes['a']:.6f} V in the follower")
     print(f"  C_A from the read-back {predicted * 1e15:.2f} fF, from the AC reading {simulated * 1e15:.2f} fF, "
@@ -341,6 +348,17 @@ def test_sample_reads():
     assert found.qfg_offset == 2.11276849349e-08 and found.qfg_offset_low_gmin == -8.75632899522e-13
     assert len(found.sweep.input) == 61 and set(found.sweep.currents) == set(operating.SWEPT)
     assert found.sweep.input[30] == pytest.approx(0.6)
+
+
+def test_first_stage_resistance_against_ac(point, cells, tmp_path):
+    predicted = sizer.small_signal(point, corners.named(CORNER), point.devices["CQ"]["c"]).ro1
+    figures = held_reading(point, cells, tmp_path / "held", RESISTANCE_FREQUENCY)
+    simulated = 1 / figures["conductance"]
+    print(f"  r_o1 from the read-back {predicted / 1e6:.1f} MOhm, from the AC reading {simulated / 1e6:.1f} MOhm, "
+          f"difference {(predicted / simulated - 1) * 100:.2f} %")
+    print(f"  susceptance {figures['capacitance'] * 2 * math.pi * RESISTANCE_FREQUENCY:.4g} S, conductance {figures['conductance']:.4g} S")
+    assert figures["capacitance"] * 2 * math.pi * RESISTANCE_FREQUENCY < 0.1 * figures["conductance"]
+    assert predicted == pytest.approx(simulated, rel=RESISTANCE_TOLERANCE, abs=0)
 
 
 def test_first_stage_capacitance_by_hand():
