@@ -11,7 +11,7 @@ CORNER = "tt27_1v20"
 VDD = 1.2
 THERMAL = spice.thermal_voltage(27)
 
-# Stand-in cells at 1.2 V and 27 C: the figures at nominal, computed by hand, and each output's leak, as
+# Stand-in cells at 1.2 V and 27 C: the figures at nominal, worked out from each cell's sources and resistors, and each output's leak, as
 # (the rail it leaks to or is fed from, resistance). Every leak is linear, so each output's largest error
 # lies at one end of the range that the bench sweeps, and the expected error is worked out from that range.
 STAND_INS = {
@@ -61,7 +61,7 @@ def test_stand_in(case, netlists, settings, tmp_path):
     expected = STAND_INS[case]
     errors = hand_errors(expected["leaks"], settings)
     worst = max(range(3), key=lambda index: errors[index][0])
-    print(f"by hand: {', '.join(f'{error:.5f} % at {volts:.5f} V' for error, volts in errors)}; output {worst + 1} is the worst")
+    print(f"worked out: {', '.join(f'{error:.5f} % at {volts:.5f} V' for error, volts in errors)}; output {worst + 1} is the worst")
     assert case == ("tail_worst", "sink1_worst", "sink2_worst")[worst], "the stand-in no longer has its own output as the worst"
     assert figures["worst_output"] == worst + 1
     assert figures["copy_error_pct"] == pytest.approx(errors[worst][0], rel=1e-4)

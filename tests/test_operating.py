@@ -361,7 +361,7 @@ def test_first_stage_resistance_against_ac(point, cells, tmp_path):
     assert predicted == pytest.approx(simulated, rel=RESISTANCE_TOLERANCE, abs=0)
 
 
-def test_first_stage_capacitance_by_hand():
+def test_first_stage_capacitance_as_the_sum_of_its_terms():
     found = operating.read(sample(), CASES / "tt27_1v20_sweep.txt", SAMPLE_DEVICES, SAMPLE_NODES)
     devices = found.devices
 
@@ -373,7 +373,7 @@ def test_first_stage_capacitance_by_hand():
 
     node = gate("M10") + drain("MQ1")
     expected = drain("M6") + drain("M8C") + gate("M9") + 1 / (1 / devices["CQ"]["c"] + 1 / node)
-    print(f"C_A by hand {expected * 1e15:.3f} fF")
+    print(f"C_A from the sum of the terms {expected * 1e15:.3f} fF")
     assert operating.first_stage_capacitance(found) == pytest.approx(expected, rel=1e-12, abs=0)
 
 

@@ -276,18 +276,7 @@ def sample_ramp(sweep, nodes, corner):
     """Write the sweep file at the sweep's input points from the rising part of the ramp."""
     columns = sweep_columns(nodes)
     path = Path(ramp_file(sweep))
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise OperatingError(f"no ramp file {path}: {error.strerror or error}") from None
-    if not lines or lines[0].split()[1:] != columns:
-        raise OperatingError(f"the ramp file {path} does not have the columns {' '.join(columns)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(columns) + 1:
-            raise OperatingError(f"line {number} of {path} has {len(fields)} values, not {len(columns) + 1}")
-        rows.append([_number(field, f"value in line {number} of {path}") for field in fields])
+    rows = read_columns(path, columns, "ramp")
     table = numpy.array(rows) if rows else numpy.empty((0, len(columns) + 1))
     rising = table[table[:, 0] >= RAMP_TIMES[1] * (1 - 1e-9)] if table.size else table
     points = sweep_points(corner)
@@ -306,6 +295,23 @@ def _number(text, what):
     if not math.isfinite(number):
         raise OperatingError(f"ngspice printed {what} = {text}, which is not finite")
     return number
+
+
+def read_columns(path, columns, kind):
+    """The rows of a wrdata file whose header names the scale and then the columns; anything else is refused."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise OperatingError(f"no {kind} file {path}: {error.strerror or error}") from None
+    if not lines or lines[0].split()[1:] != columns:
+        raise OperatingError(f"the {kind} file {path} does not have the columns {' '.join(columns)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(columns) + 1:
+            raise OperatingError(f"line {number} of {path} has {len(fields)} values, not {len(columns) + 1}")
+        rows.append([_number(field, f"value in line {number} of {path}") for field in fields])
+    return rows
 
 
 def read_printed(text, expected):
@@ -327,18 +333,7 @@ def read_sweep(path, nodes):
     """The input sweep that wrdata wrote: a header of names, then one row a point over the whole range."""
     path = Path(path)
     columns = sweep_columns(nodes)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise OperatingError(f"no sweep file {path}: {error.strerror or error}") from None
-    if not lines or lines[0].split()[1:] != columns:
-        raise OperatingError(f"the sweep file {path} does not have the columns {' '.join(columns)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(columns) + 1:
-            raise OperatingError(f"line {number} of {path} has {len(fields)} values, not {len(columns) + 1}")
-        rows.append([_number(field, f"value in line {number} of {path}") for field in fields])
+    rows = read_columns(path, columns, "sweep")
     count = round(2 * SWING / STEP) + 1
     if len(rows) != count:
         raise OperatingError(f"the sweep file {path} has {len(rows)} points, not {count}")

@@ -46,7 +46,7 @@ DRC is a sign-off check, and `trisub layout` does not run it. While you design, 
 |---|---|
 | sizes of `ota_mirrors` and `ota_core`, from `trisub size` | `design/ota_mirrors.toml`, `design/ota_core.toml` |
 | schematics of `ota_mirrors`, `ota_core` and `ota` | `xschem/ota_mirrors.sch`, `xschem/ota_core.sch`, `xschem/ota.sch` |
-| symbols of `ota_core` and `ota` (the symbol of `ota_mirrors` is drawn by hand) | `xschem/ota_core.sym`, `xschem/ota.sym` |
+| symbols of `ota_core` and `ota` (the symbol of `ota_mirrors` is committed as it stands and not rewritten) | `xschem/ota_core.sym`, `xschem/ota.sym` |
 | sizing report | `doc/sizing.rst` |
 | schematic netlists of the three cells | `build/netlist/ota_mirrors.spice`, `build/netlist/ota_core.spice`, `build/netlist/ota.spice` |
 | bench decks | `build/benches/NAME.spice` |
