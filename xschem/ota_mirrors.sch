@@ -274,7 +274,7 @@ N 2660 1120 2820 1120 {lab=vss}
 C {lab_pin.sym} 2820 1120 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3080 0 0 0 {name=MB7T2
 W=1
-L=8
+L=20
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -290,7 +290,7 @@ N 3100 0 3260 0 {lab=vdd}
 C {lab_pin.sym} 3260 0 0 1 {name=l68 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3080 160 0 0 {name=MB7T1
 W=1
-L=8
+L=20
 nf=1
 mult=1
 model=pfet_01v8_lvt

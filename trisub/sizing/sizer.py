@@ -436,21 +436,36 @@ def iterate(step, start, max_passes=10, tolerance=0.01):
     raise SizingError(f"the sizes did not converge in {max_passes} passes:\n" + "\n".join(lines))
 
 
-# Mirror units that follow a core group: the V_CP diode takes the PMOS cascodes' model and width at its
-# own length, the V_SW replica is a finger of the PMOS pair, and the V_CP stack is in the top mirror's unit
-MIRROR_UNITS = {"pc": "casc_p", "pr": "pair_p", "pu": "top"}
+# Mirror units that follow a core group: the V_CP diode and stack take the PMOS cascodes' and the top
+# mirror's model and width at their own lengths, the V_SW replica is a finger of the PMOS pair, and the
+# tail and feed copies keep the top mirror's unit. The stack's unit follows the last unit block.
+MIRROR_UNITS = {"pc": ("casc_p", "vcp_diode_l"), "pr": ("pair_p", None), "pu": ("top", None), "ps": ("top", "vcp_stack_l")}
+STACK = ("MB7T1", "MB7T2")
 
 
 def mirrors_text(targets, text, source="design/ota.toml"):
     """The mirror network's design table with the units that follow the core, and the sizer's header."""
-    for unit, group_name in MIRROR_UNITS.items():
+    for unit, (group_name, length) in MIRROR_UNITS.items():
         group = targets.groups[group_name]
-        if unit == "pc":
-            group = dataclasses.replace(group, l=targets.mirror["vcp_diode_l"])
+        if length:
+            group = dataclasses.replace(group, l=targets.mirror[length])
+        written = f'[unit.{unit}]\nmodel = "{group.model}"\nw = {number(group.w)}\nl = {number(group.l)}\n'
         block = re.compile(rf"(?ms)^\[unit\.{unit}\]\s*\nmodel = \"[^\"]*\"\s*\nw = [^\n]*\nl = [^\n]*\n")
-        if len(block.findall(text)) != 1:
+        found = len(block.findall(text))
+        if found == 0 and unit == "ps":
+            last = list(re.finditer(r"(?ms)^\[unit\.\w+\]\s*\nmodel = \"[^\"]*\"\s*\nw = [^\n]*\nl = [^\n]*\n", text))[-1]
+            text = text[:last.end()] + "\n" + written + text[last.end():]
+        elif found == 1:
+            text = block.sub(written, text)
+        else:
             raise SizingError(f"the mirror network's table has no single [unit.{unit}] block of model, w and l")
-        text = block.sub(f'[unit.{unit}]\nmodel = "{group.model}"\nw = {number(group.w)}\nl = {number(group.l)}\n', text)
+
+    # Put the V_CP stack on its own unit
+    for name in STACK:
+        entry = re.compile(rf'(name = "{name}"\nunit = )"\w+"')
+        if len(entry.findall(text)) != 1:
+            raise SizingError(f"the mirror network's table has no single device {name}")
+        text = entry.sub(r'\g<1>"ps"', text)
     lines = text.splitlines()
     body = lines[next(index for index, line in enumerate(lines) if not line.startswith("#")):]
     header = ["# Mirror network sizes",

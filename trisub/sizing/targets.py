@@ -14,7 +14,7 @@ SECTIONS = {
     "load": ("capacitance_pf",),
     "compensation": ("phase_margin_deg", "qfg_divider", "extraction_share"),
     "current": ("reference", "tail", "sink", "output"),
-    "mirror": ("vcp_diode_l",),
+    "mirror": ("vcp_diode_l", "vcp_stack_l"),
     "limits": ("supply_current_na", "qfg_offset_mv", "saturation_fraction", "headroom_margin_v", "mismatch_sigmas",
                "tail_loss", "swing_v", "slew_v_per_us"),
 }

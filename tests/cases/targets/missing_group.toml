@@ -34,10 +34,11 @@ tail_loss = 0.02
 swing_v = 0.3
 slew_v_per_us = 0.025
 
-# Mirror network: the V_CP diode MB7 takes the PMOS cascodes' width at this length, so that with
-# MB7T1 and MB7T2 in the top mirror's unit it leaves M8 its saturation voltage
+# Mirror network: the V_CP diode MB7 takes the PMOS cascodes' width, and its stack MB7T1 and MB7T2
+# the top mirror's, each at these lengths, which set how V_SG9 is shared between M8 and M8C
 [mirror]
 vcp_diode_l = 20
+vcp_stack_l = 20
 
 # Device groups: unit finger and the gm/ID at the group's plan current, or a rule
 [group.pair_p]
