@@ -1,7 +1,7 @@
 Core and sizer design note
 ==========================
 
-The core is a complementary folded cascode with a class-AB quasi-floating-gate output stage and MCPZC compensation. ``trisub size`` sizes it from ``design/ota.toml`` together with the units of the mirror network, and writes ``design/ota_core.toml``, ``design/ota_mirrors.toml``, the schematics and the generated report ``doc/sizing.rst``. Every figure on this page comes from ``trisub size`` at commit 4e99cec unless another run is named, and the sizes below are those that the run wrote.
+The core is a complementary folded cascode with a class-AB quasi-floating-gate output stage and MCPZC compensation. ``trisub size`` sizes it from ``design/ota.toml`` together with the units of the mirror network, and writes ``design/ota_core.toml``, ``design/ota_mirrors.toml``, the schematics and the generated report ``doc/sizing.rst``. Every figure on this page comes from ``trisub size`` at commit b640148 unless another run is named, and the sizes below are those that the run wrote.
 
 Sizing flow
 -----------
@@ -13,7 +13,7 @@ Each pass of the sizer does the following:
 3. It runs the follower at VDD/2 at the 15 corners and the four crossings, one ngspice process a corner, and reads every device's bias, gm, gds and capacitances.
 4. It sizes C_QFG, solves C_c and R_c over every corner and crossing, and corrects the switch rule by the measured headroom of MTP.
 
-The loop stops when no finger count changes and C_A and C_c move by less than 1 %, and a loop that has not converged after 10 passes is an error that prints its history. The run at 4e99cec converged in 5 passes.
+The loop stops when no finger count changes and C_A and C_c move by less than 1 %, and a loop that has not converged after 10 passes is an error that prints its history. The run at b640148 converged in 5 passes.
 
 .. list-table::
    :header-rows: 1
@@ -53,9 +53,9 @@ The loop stops when no finger count changes and C_A and C_c move by less than 1 
      - 4.84 pF (49.03 um square), k from 0.850 to 0.882
    * - C_c, R_c
      - the least C_c whose worst predicted phase margin over the corners and crossings is 60 deg, R_c by the MCPZC cancellation rule at tt
-     - 3.09 pF (39.16 um square), 0.46 MOhm (62.34 um of 0.35 um poly)
+     - 3.27 pF (40.28 um square), 0.44 MOhm (59.75 um of 0.35 um poly)
 
-MSW takes L = 2 um and sits in its own n-well at vdd, outside the pair's well, while MSR takes the pair's L of 8 um, so the two do not share one L. In the mirror network the sizer takes three units from the core and keeps every copy ratio and row. The V_SW replica MSR takes one finger of the PMOS pair's unit (5/8), so V_SW follows the pair's V_SG. The V_CP diode MB7 takes the cascodes' width at L = 20 um. MB7T1 and MB7T2 stay in the top mirror's unit. MSR's bulk stays at vdd while the pair's well sits on its source. The review measured that tying it to its source would raise V_SW by 9 mV to 11 mV (finding M8).
+MSW takes L = 2 um and sits in its own n-well at vdd, outside the pair's well, while MSR takes the pair's L of 8 um, so the two do not share one L. In the mirror network the sizer takes three units from the core and keeps every copy ratio and row. The V_SW replica MSR takes one finger of the PMOS pair's unit (5/8), so V_SW follows the pair's V_SG. The V_CP diode MB7 takes the cascodes' width at L = 20 um, and its stack MB7T1 and MB7T2 take the top mirror's width at L = 20 um on a unit of their own (Top cascode headroom, below). MSR's bulk stays at vdd while the pair's well sits on its source. The review measured that tying it to its source would raise V_SW by 9 mV to 11 mV (finding M8).
 
 Results
 -------
@@ -72,16 +72,16 @@ The sizer's own checks and predictions are in ``doc/sizing.rst``. The main figur
      - 942 nA to 1144 nA, the highest at ffm40_1v32 and 0.96 V
      - 1108 nA to 1167 nA at four corners
    * - Supply current at VDD/2
-     - 777.9 nA to 1026.4 nA (sign-off's op bench, commit 4e99cec)
+     - 777.5 nA to 1026.0 nA (sign-off's op bench, commit b640148)
      - 791 nA to 819 nA at four corners
    * - Predicted phase margin
-     - 68.7 deg (ffm40_1v08) to 77.3 deg, 72.8 deg at tt, and 60.0 deg at the ff85_1v08 crossing
+     - 70.1 deg (ffm40_1v08) to 78.7 deg, 74.2 deg at tt, and 60.0 deg at the ff85_1v08 crossing
      - 64.6 deg to 72.8 deg on the loop bench at four corners
    * - Predicted GBW, abs(A) f at 1 kHz
-     - 84.2 kHz to 128.3 kHz
+     - 79.6 kHz to 121.3 kHz
      - 77.2 kHz to 110.8 kHz
    * - Rising slew I_tail / (C_c + C_tail)
-     - 45.1 mV/us to 60.9 mV/us
+     - 43.1 mV/us to 58.0 mV/us
      - 33.3 mV/us to 47.4 mV/us on the slew bench
    * - V(qfg) - V_BN, also at gmin 1e-15
      - under 0.03 mV
@@ -92,7 +92,7 @@ The stand-in's figures are simulations of its benches, while the sizer's phase m
 Top cascode headroom
 --------------------
 
-M8 and M8C share V_SG9, and the rule of finding O1 holds V_SG9 at least V_SDsat(M8) + V_SDsat(M8C) + 50 mV, with each saturation voltage the device's own V_SD at 98 % of its saturated line, at its largest current over the input sweep. The rule cannot be held with low-threshold devices at fs27, as finding F3 found with the stand-in. Three configurations were run.
+M8 and M8C share V_SG9, and the rule of finding O1 holds V_SG9 at least V_SDsat(M8) + V_SDsat(M8C) + 50 mV, with each saturation voltage the device's own V_SD at 98 % of its saturated line, at its largest current over the input sweep. The rule cannot be held with low-threshold devices at fs27, as finding F3 found with the stand-in: V_SG9 is 19 mV short at fs27_1v20 and 32 mV at fs27_1v08, and 83 mV at the ff85_1v08 crossing. Within V_SG9, the V_CP generator sets how much M8 gets, because M8's V_SD is V_SG of the stack MB7T1 and MB7T2 less V_SG8C. Four configurations were run.
 
 .. list-table::
    :header-rows: 1
@@ -100,27 +100,30 @@ M8 and M8C share V_SG9, and the rule of finding O1 holds V_SG9 at least V_SDsat(
    * - Attempt
      - What was run
      - Outcome
-   * - LVT top mirror and M9 with the cascode (kept)
+   * - LVT top mirror, the V_CP stack at L = 20 um (kept)
+     - ``trisub size`` at b640148
+     - M7 and M8 have 0.215 V to 0.314 V against their own 0.240 V to 0.303 V, short by up to 21.8 mV at 12 of the 15 corners (ffm40_1v08). M7C and M8C are short by up to 35.8 mV at fs27 (M7C at fs27_1v20) and 90.5 mV at ff85_1v08. The predicted DC gain is 107.6 dB to 115.0 dB.
+   * - LVT top mirror, the V_CP stack in M7's unit (L = 8 um)
      - ``trisub size`` at 4e99cec
-     - V_SG9 is 19 mV short at fs27_1v20 and 32 mV at fs27_1v08, and 83 mV at the ff85_1v08 crossing. The V_CP self-cascode gives M8 0.17 V to 0.25 V against its 0.24 V to 0.30 V. The predicted DC gain is 106.1 dB to 115.0 dB.
+     - M8 short by 40 mV to 74 mV at 14 of the 15 corners (ss85_1v08 worst, 0.229 V against 0.303 V), while M7C and M8C kept their saturation voltage at every lock corner. The worst shortfall was twice the kept one.
    * - pfet_01v8 top mirror and M9
-     - the committed core with M7, M8 and M9 in pfet_01v8 1/8, two and four fingers of M7, at tt27_1v20, ss85_1v08, ffm40_1v32, sf27_1v08 and fs27_1v08
+     - an earlier, uncommitted output of the sizer (a narrower switch and NMOS cascodes) with M7, M8 and M9 in pfet_01v8 1/8, two and four fingers of M7, at tt27_1v20, ss85_1v08, ffm40_1v32, sf27_1v08 and fs27_1v08
      - V_SG9 is 0.86 V to 1.12 V, which leaves node A at 0.03 V to 0.22 V at 1.08 V, so M6 and the sink lose their headroom. Rejected.
    * - No top cascode
-     - the committed core without M7C and M8C at all 19 corners and crossings
-     - M8 keeps V_SG9, 0.37 V to 0.76 V, above the 0.24 V to 0.30 V that it needs in the kept design, but the small-signal gain gm1 r_o1 gm2 r_o2 falls to 83.9 dB at sf27_1v08 and 81.3 dB at the ssm40_1v08 crossing, and the systematic offset reaches 5.9 mV at sf27_1v08.
+     - the same earlier output without M7C and M8C, at all 19 corners and crossings
+     - M8 keeps V_SG9, 0.37 V to 0.76 V, above the 0.24 V to 0.30 V that it needs, but the small-signal gain gm1 r_o1 gm2 r_o2 falls to 83.9 dB at sf27_1v08 and 81.3 dB at the ssm40_1v08 crossing, and the systematic offset reaches 5.9 mV at sf27_1v08.
 
-The cascode is kept, because it holds about 20 dB more gain at sf27_1v08 and the shortfall leaves M7 and M8 equally short, so the mirror still copies. The shortfalls stand in ``signoff/pending`` as sizer misses until a better V_CP generator or top mirror is found. The no-cascode design would also free the V_CP branch of 25 nA.
+The cascode is kept, because it holds about 20 dB more gain, and the stack at L = 20 um because it halves the worst shortfall. The shortfalls stand in ``signoff/pending`` as sizer misses until a better V_CP generator or top mirror is found. The no-cascode design would also free the V_CP branch of 25 nA.
 
 Hand-over and offset
 --------------------
 
-The hand-over midpoint moves from 0.40 V (ssm40_1v08) to 0.88 V (ss85_1v32), and at fs27_1v32 the switch carries only a part of the tail at the top of the sine. The offset step across the hand-over has a Pelgrom 3 sigma of 8.3 mV to 13.6 mV against the 0.79 mV to 1.21 mV that the THD row allows at each corner's own midpoint (cases S3 and C4). One finger of the top mirror, 8 um^2 a device, sets most of it, and the pairs and sinks add about 1.2 mV of sigma by the same estimate. The step is a listed miss, and THD over mismatch samples comes with the thd bench.
+The hand-over midpoint moves from 0.40 V (ssm40_1v08) to 0.88 V (ss85_1v32), and at fs27_1v32 the switch carries only a part of the tail at the top of the sine. The offset step across the hand-over has a Pelgrom 3 sigma of 9.0 mV to 13.7 mV against the 0.79 mV to 1.21 mV that the THD row allows at each corner's own midpoint (cases S3 and C4). One finger of the top mirror, 8 um^2 a device, sets most of it, and the pairs and sinks add about 1.2 mV of sigma by the same estimate. The step is a listed miss, and THD over mismatch samples comes with the thd bench.
 
 The tail fault
 --------------
 
-The fault ``tail_four_times_wider`` gives MTP four times its width. Sign-off catches it at sf27_1v08 alone, at 1549.9 nA against 1500 nA (signoff run at 4e99cec). At the other 14 corners the faulted copy draws 710.6 nA to 1347.8 nA at VDD/2. The table gives the split at each corner from the follower's operating point at VDD/2, from a patched copy of the committed tables (currents in nA).
+The fault ``tail_four_times_wider`` gives MTP four times its width. Sign-off catches it at sf27_1v08 alone, at 1549.5 nA against 1500 nA (signoff run at b640148). At the other 14 corners the faulted copy draws 750.4 nA to 1347.4 nA at VDD/2. The table gives the split at each corner from the follower's operating point at VDD/2, from a patched copy of the committed tables (currents in nA).
 
 .. list-table::
    :header-rows: 1
@@ -134,127 +137,127 @@ The fault ``tail_four_times_wider`` gives MTP four times its width. Sign-off cat
      - MN1 + MN2
      - M9
    * - tt27_1v20
-     - 788.8
-     - 878.1
+     - 788.4
+     - 1114.1
      - 536.5
-     - 171.0
-     - 365.5
-     - 0.1
-     - 159.4
+     - 171.1
+     - 365.4
+     - 110.1
+     - 285.9
    * - tt27_1v08
-     - 818.3
-     - 865.3
+     - 818.0
+     - 1002.6
      - 535.2
      - 179.0
-     - 356.2
-     - 0.1
-     - 149.8
+     - 356.1
+     - 15.9
+     - 271.6
    * - tt27_1v32
-     - 788.1
-     - 891.2
+     - 787.7
+     - 1129.4
      - 537.7
-     - 163.3
-     - 374.3
-     - 0.1
-     - 169.7
+     - 163.5
+     - 374.2
+     - 110.1
+     - 298.4
    * - ss85_1v20
-     - 778.8
-     - 1186.8
-     - 561.2
-     - 223.4
-     - 337.8
-     - 150.2
-     - 294.4
+     - 778.4
+     - 1170.9
+     - 562.1
+     - 207.9
+     - 354.2
+     - 139.9
+     - 288.2
    * - ss85_1v08
-     - 794.2
-     - 1178.3
-     - 559.9
-     - 227.0
-     - 333.0
-     - 150.9
-     - 287.9
+     - 793.8
+     - 1167.1
+     - 560.7
+     - 214.4
+     - 346.3
+     - 142.7
+     - 284.5
    * - ss85_1v32
-     - 779.9
-     - 1174.8
+     - 779.5
+     - 1174.4
      - 563.4
      - 201.6
      - 361.8
      - 137.0
      - 291.9
    * - ffm40_1v20
-     - 828.8
-     - 710.6
+     - 828.3
+     - 750.4
      - 496.8
      - 114.5
      - 382.4
      - 0.1
-     - 30.4
+     - 70.5
    * - ffm40_1v08
-     - 910.9
-     - 1163.9
+     - 910.4
+     - 1163.5
      - 490.0
      - 232.3
      - 257.7
      - 147.7
      - 298.1
    * - ffm40_1v32
-     - 804.9
-     - 717.3
+     - 804.5
+     - 760.8
      - 498.0
      - 103.6
      - 394.5
      - 0.1
-     - 33.6
+     - 77.6
    * - sf27_1v20
-     - 944.2
-     - 1347.8
+     - 943.8
+     - 1347.4
      - 577.8
      - 342.1
      - 235.7
      - 228.6
      - 293.2
    * - sf27_1v08
-     - 1026.4
-     - 1549.9
+     - 1026.0
+     - 1549.5
      - 566.6
      - 472.5
      - 94.0
      - 311.4
      - 288.8
    * - sf27_1v32
-     - 848.4
-     - 782.4
+     - 848.0
+     - 799.4
      - 587.1
      - 213.9
      - 373.2
      - 0.1
-     - 13.2
+     - 30.6
    * - fs27_1v20
-     - 784.3
-     - 1057.9
+     - 783.8
+     - 1057.5
      - 494.1
      - 128.3
      - 365.8
      - 84.5
      - 295.2
    * - fs27_1v08
-     - 777.9
-     - 1054.7
+     - 777.5
+     - 1054.3
      - 493.1
      - 136.0
      - 357.1
      - 88.4
      - 290.9
    * - fs27_1v32
-     - 791.1
-     - 1060.7
+     - 790.7
+     - 1060.3
      - 494.9
      - 120.5
      - 374.4
      - 80.5
      - 299.6
 
-MTP reaches only 490 nA to 587 nA instead of 800 nA, because the tail node climbs towards vdd once the sinks take all that the PMOS pair passes. At tt, ffm40_1v20, ffm40_1v32 and sf27_1v32 the NMOS pair and the top mirror carry no current in the faulted copy, and M9 falls to 13 nA to 34 nA at the last three, so the faulted copy draws less than the clean one there. The design was not changed to catch the fault.
+MTP reaches only 490 nA to 587 nA instead of 800 nA, because the tail node climbs towards vdd once the sinks take all that the PMOS pair passes. At ffm40_1v20, ffm40_1v32 and sf27_1v32 the NMOS pair carries no current in the faulted copy and M9 falls to 31 nA to 78 nA, so the faulted copy draws less than the clean one there. The design was not changed to catch the fault.
 
 Caveats
 -------

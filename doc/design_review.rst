@@ -49,7 +49,7 @@ First review
      - The top mirror carries 300 nA - I_P + I_N, so the tt supply current is 775 nA to 1175 nA, and channel-length modulation at L = 1 um adds up to 31 %.
      - Serious
      - Every mirror device of ``ota_mirrors`` has L = 8 um, and the bias devices L = 2 um. The network draws 382 nA at tt with its outputs at nominal.
-     - Partly. The sizer reads the supply current over the input sweep at every corner and holds it at 1350 nA (942 nA to 1144 nA at the worst common mode), and the op bench holds the schematic to the 1500 nA row at VDD/2 (777.9 nA to 1026.4 nA). ``tests/test_sizing_checks.py`` picks the worst common mode in both orders and fails 1350.1 nA.
+     - Partly. The sizer reads the supply current over the input sweep at every corner and holds it at 1350 nA (942 nA to 1144 nA at the worst common mode), and the op bench holds the schematic to the 1500 nA row at VDD/2 (777.5 nA to 1026.0 nA). ``tests/test_sizing_checks.py`` picks the worst common mode in both orders and fails 1350.1 nA.
    * - B3
      - A 3 sigma offset of 3 mV needs about 2400 um^2 for each input device, which moves the top mirror's pole to about 140 kHz.
      - Moderate
@@ -63,7 +63,7 @@ First review
    * - O1
      - Node A sits at VDD - V_SG9, so M8 and M8C share too little voltage at fs and ss85, and dc_gain fails.
      - Serious
-     - The sizer holds V_SG9 above both saturation voltages plus 50 mV. V_CP comes from a PMOS self-cascode in ``ota_mirrors`` (MB7 at L = 20 um over MB7T1 and MB7T2 in the top mirror's unit).
+     - The sizer holds V_SG9 above both saturation voltages plus 50 mV. V_CP comes from a PMOS self-cascode in ``ota_mirrors`` (MB7 over MB7T1 and MB7T2, each at L = 20 um).
      - Partly, and missed. The sizer checks V_SG9 against the saturation voltages of M8 and M8C plus 50 mV at every corner: 19 mV to 32 mV short at fs27 and 83 mV at the ff85_1v08 crossing. A pfet_01v8 top mirror and dropping the top cascode were run and the choice is recorded in ``doc/core.rst`` (Top cascode headroom). The misses stand in ``signoff/pending``.
    * - O2
      - A replica from vdd puts V_SW above the point where MTP leaves saturation, so the tail collapses before the switch conducts.
@@ -84,7 +84,7 @@ First review
      - With MTP four times wider, the extra tail current flows only where the switch passes it at VDD/2, so the fault can pass.
      - Moderate
      - The sizer reports the faulted split for each corner, and a survivor stands on the list of misses.
-     - Covered. The fault ``tail_four_times_wider`` is a [[fault]] entry. Sign-off catches it at sf27_1v08 alone (1549.9 nA), and the split at the 14 corners where it survives stands in ``doc/core.rst``.
+     - Covered. The fault ``tail_four_times_wider`` is a [[fault]] entry. Sign-off catches it at sf27_1v08 alone (1549.5 nA), and the split at the 14 corners where it survives stands in ``doc/core.rst``.
    * - O6
      - Without ``set ngbehavior=hsa`` a device written with nf takes the wrong model bin, and the micro-binned models move with the finger width.
      - Serious
@@ -112,7 +112,7 @@ Review of the mirror network as built
      - The sinks at gm/ID 21 to 28 S/A set the offset, 3.2 mV to 4.5 mV at 3 sigma alone.
      - Serious
      - The sizer owns the sinks and trades their gm/ID against area.
-     - Not met. The sinks keep the first cell's unit, and the sizer's Pelgrom estimate gives the offset step across the hand-over at 8.3 mV to 13.6 mV at 3 sigma, most of it from the top mirror (``doc/core.rst``). It stands in ``signoff/pending``.
+     - Not met. The sinks keep the first cell's unit, and the sizer's Pelgrom estimate gives the offset step across the hand-over at 9.0 mV to 13.7 mV at 3 sigma, most of it from the top mirror (``doc/core.rst``). It stands in ``signoff/pending``.
    * - M3
      - The sinks were swept from 4 U_T to 6.5 U_T, but the core holds them between 4.11 U_T and 5.93 U_T.
      - Moderate
@@ -121,8 +121,8 @@ Review of the mirror network as built
    * - M4
      - V_CP from a self-cascode referenced to vdd starves M8C at fs.
      - Serious
-     - V_CP follows the top mirror: MB7T1 and MB7T2 take M7's unit and MB7 a long unit.
-     - Partly. M8C and M7C keep their saturation voltage at every lock corner, but M7 and M8 are up to 74 mV short at 14 of the 15 (``doc/sizing.rst``, ``signoff/pending``).
+     - V_CP follows the top mirror: MB7T1 and MB7T2 take M7's width and MB7 the cascodes', each at a length that the sizer's targets set.
+     - Partly. With the stack at L = 20 um, M7 and M8 are up to 21.8 mV short at 12 of the 15 corners, and M7C and M8C up to 35.8 mV at fs27 (``doc/sizing.rst``, ``signoff/pending``). With the stack in M7's unit, M8 was up to 74 mV short (``doc/core.rst``).
    * - M5
      - M10 copies V_BN at another V_DS than MB3, so it carries 325 nA to 353 nA.
      - Moderate
@@ -172,7 +172,7 @@ These cases came from reading the plan. Each was run as far as the built parts a
      - The follower's offset moves from the PMOS pair's to the NMOS pair's across the hand-over, which lies inside the THD sine. A change of 1.2 mV already breaks -60 dB, and about half of the parts exceed it.
      - Serious
      - The sizer computes the limit on the offset step at each corner's own hand-over from the THD row, and estimates the step's 3 sigma.
-     - Not met. The bound is 0.79 mV to 1.21 mV and the estimate 8.3 mV to 13.6 mV. THD over mismatch samples comes with the thd bench, and the case stands in ``signoff/pending``.
+     - Not met. The bound is 0.79 mV to 1.21 mV and the estimate 9.0 mV to 13.7 mV. THD over mismatch samples comes with the thd bench, and the case stands in ``signoff/pending``.
 
 Review of the changed plan
 --------------------------
@@ -190,7 +190,7 @@ Review of the changed plan
      - A wide switch in the pair's well adds about 29 pF to the tail, which cuts the rising slew to 6 mV/us.
      - Serious
      - MSW sits in its own well at vdd, at a shorter L than the pair, and the rising slew is predicted with C_tail.
-     - Partly. MSW is 19 fingers of 5/2 with its bulk at vdd. The sizer reads C_tail (0.28 pF to 1.02 pF, without the pair's n-well, which the schematic does not hold) and predicts 45.1 mV/us to 60.9 mV/us. The slew bench comes with the core's benches.
+     - Partly. MSW is 19 fingers of 5/2 with its bulk at vdd. The sizer reads C_tail (0.28 pF to 1.02 pF, without the pair's n-well, which the schematic does not hold) and predicts 43.1 mV/us to 58.0 mV/us. The slew bench comes with the core's benches.
    * - C2
      - Five U_T does not saturate M8.
      - Serious
@@ -233,9 +233,9 @@ Feasibility of the whole OTA
      - Phase margin binds at ss85 with low passives.
      - Serious
      - The sizer predicts that crossing with its own passives, the triode-MOS R_c being the first remedy.
-     - Partly. The poly R_c holds 60 deg at every corner and crossing with C_c of 3.09 pF (60.6 deg at ss85_1v08 with low passives, 60.0 deg at ff85_1v08), so no remedy was needed. ngspice ignores the poly's temperature coefficient (``doc/core.rst``). The loop bench comes with the core's benches.
+     - Partly. The poly R_c holds 60 deg at every corner and crossing with C_c of 3.27 pF (61.8 deg at ss85_1v08 with low passives, 60.0 deg at ff85_1v08), so no remedy was needed. ngspice ignores the poly's temperature coefficient (``doc/core.rst``). The loop bench comes with the core's benches.
    * - F3
      - The strict V_SG9 rule cannot be held at fs27_1v08.
      - Moderate
      - Long cascodes. The sizer reports the shortfall and tries a pfet_01v8 top mirror and M9 before it accepts it.
-     - Covered by the record in ``doc/core.rst`` (Top cascode headroom): the shortfall is 32 mV at fs27_1v08 with 106.1 dB of predicted gain at the worst lock corner, the pfet_01v8 top mirror leaves node A at 0.03 V to 0.22 V, and dropping the cascode costs about 20 dB.
+     - Covered by the record in ``doc/core.rst`` (Top cascode headroom): the shortfall is 32 mV at fs27_1v08 with 107.6 dB of predicted gain at the worst lock corner, the pfet_01v8 top mirror leaves node A at 0.03 V to 0.22 V, and dropping the cascode costs about 20 dB.

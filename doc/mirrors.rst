@@ -8,7 +8,7 @@ The sizes live in ``design/ota_mirrors.toml``. ``trisub schematic`` writes the x
 Sized by the sizer
 ------------------
 
-``trisub size`` now owns ``design/ota_mirrors.toml`` together with the core's sizes (``doc/core.rst``). It keeps every copy ratio and every layout row of the first cell, and takes three units from the core. The unit pu follows the top mirror's, 1/8 as before, and two units changed:
+``trisub size`` now owns ``design/ota_mirrors.toml`` together with the core's sizes (``doc/core.rst``). It keeps every copy ratio and every layout row of the first cell, and takes four units from the core. The unit pu follows the top mirror's, 1/8 as before, and MB7T1 and MB7T2 move to a new unit ps, the top mirror's width at L = 20 um. Two units changed:
 
 .. list-table::
    :header-rows: 1
@@ -27,11 +27,11 @@ Sized by the sizer
      - MB7
      - pfet_01v8_lvt 1/2
      - 1/20, the cascodes' width
-     - V_CP leaves M8 more of V_SG9 (0.201 V at 250 nA against 0.139 V with the stand-in cascodes at tt).
+     - V_CP leaves M8 more of V_SG9 (``doc/core.rst``).
 
 The tables and sections below the Ports table describe the first cell, and their figures are kept as its record. ``doc/mirrors_sweep.txt`` is written again by ``trisub sweep --write`` on the sized network, over the first ranges, so its V_CP and V_SW differ from the figures under Results at tt.
 
-The mirror bench now sweeps each output over the range that the core gives it, which the sizer reads from the follower's input sweep at the 15 corners and writes into the bench: the tail from 0.43 V to VDD - 0.13 V, and the sinks from 4.2 U_T to 6.2 U_T. Sign-off gives these errors over those ranges (commit 4e99cec, schematic-level core, extracted ota_mirrors). The worst output is the tail's top end at every corner.
+The mirror bench now sweeps each output over the range that the core gives it, which the sizer reads from the follower's input sweep at the 15 corners and writes into the bench: the tail from 0.43 V to VDD - 0.13 V, and the sinks from 4.2 U_T to 6.2 U_T. Sign-off gives these errors over those ranges (commit b640148, schematic-level core, extracted ota_mirrors). The worst output is the tail's top end at every corner.
 
 .. list-table::
    :header-rows: 1
