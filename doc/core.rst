@@ -29,7 +29,7 @@ The loop stops when no finger count changes and C_A and C_c move by less than 1 
      - 10 fingers
    * - MSA, MSB (1/8)
      - MSB/MSA for equal gm on both sides of the hand-over, from the tables (finding F1)
-     - 0.689 wanted, 11/16 = 0.688 drawn
+     - 0.690 wanted, 11/16 = 0.688 drawn
    * - MSW (5/2, own well at vdd)
      - the fewest fingers that keep MTP at its own saturation voltage with the whole tail, at the five process corners, corrected by the measured margin
      - 19 fingers

@@ -228,7 +228,7 @@ Feasibility of the whole OTA
      - A 1:1 tail mirror fails THD, -58.0 dB at tt.
      - Serious
      - MSB/MSA is set for equal gm on both sides of the hand-over, from the tables.
-     - Partly. The sizer draws 11/16 = 0.688 against 0.689 wanted. The gm_cm and thd benches come with the core's benches.
+     - Partly. The sizer draws 11/16 = 0.688 against 0.690 wanted. The gm_cm and thd benches come with the core's benches.
    * - F2
      - Phase margin binds at ss85 with low passives.
      - Serious
