@@ -9,7 +9,7 @@ import numpy
 
 from trisub import spice
 from trisub.design import ROOT
-from trisub.sizing import checks, operating, prediction, rules
+from trisub.sizing import checks, equations, operating, prediction, rules
 
 TT = ("tt", 27)
 
@@ -273,9 +273,6 @@ def parallel(*values):
     return 1 / sum(1 / value for value in values)
 
 
-def series(first, second):
-    return first * second / (first + second)
-
 
 @dataclasses.dataclass
 class Passives:
@@ -360,6 +357,10 @@ def gate_capacitance(op, name):
     return operating.node_capacitance(op, gates=(name,))
 
 
+def qfg_node_capacitance(op):
+    return operating.node_capacitance(op, **operating.QFG_NODE)
+
+
 def source_capacitance(op, name):
     """A source's coupling to its gate, gate overlap and junction."""
     values = op.devices[name]
@@ -380,16 +381,17 @@ def small_signal(op, corner, cq):
     up = cascoded(d["M8C"]["gds"], d["M8C"]["gm"] + d["M8C"]["gmbs"], top)
 
     # Add C_QFG in series with the QFG node to equation (47)
-    qfg_node = gate_capacitance(op, "M10") + drain_capacitance(op, "MQ1")
-    k = cq / (cq + qfg_node)
-    ca_raw = drain_capacitance(op, "M6") + drain_capacitance(op, "M8C") + gate_capacitance(op, "M9") + series(cq, qfg_node)
+    qfg_node = qfg_node_capacitance(op)
+    k = equations.qfg_divider(cq, qfg_node)
+    ca_raw = equations.first_stage_capacitance(drain_capacitance(op, "M6"), drain_capacitance(op, "M8C"),
+                                               gate_capacitance(op, "M9"), cq, qfg_node)
 
     # Place the mirror pole at the top mirror's gate, whose conductance is gm7 through its cascode
     gate_node = gate_capacitance(op, "M7") + gate_capacitance(op, "M8") + drain_capacitance(op, "M7C") + drain_capacitance(op, "M5")
     c_tail = (source_capacitance(op, "MP1") + source_capacitance(op, "MP2") + source_capacitance(op, "MSW")
               + drain_capacitance(op, "MTP"))
     return Small(corner, d["MP2"]["gm"] + d["MN2"]["gm"], d["MP2"]["gm"], d["MN2"]["gm"], parallel(up, down), ca_raw,
-                 qfg_node, cq, k, d["M9"]["gm"], d["M10"]["gm"], d["M9"]["gm"] + k * d["M10"]["gm"],
+                 qfg_node, cq, k, d["M9"]["gm"], d["M10"]["gm"], equations.second_stage_gm(d["M9"]["gm"], d["M10"]["gm"], k),
                  1 / (d["M9"]["gds"] + d["M10"]["gds"]), d["M7"]["gm"] / (2 * math.pi * gate_node), c_tail)
 
 
@@ -400,7 +402,7 @@ def qfg_capacitance(targets, ops, corners, passive_table):
     wanted = 0.0
     for corner in corners:
         op = ops[corner.name]
-        node = gate_capacitance(op, "M10") + drain_capacitance(op, "MQ1")
+        node = qfg_node_capacitance(op)
         own = passive_table[corner.passives, round(corner.temp)]
         wanted = max(wanted, least / (1 - least) * node * nominal.area / own.area)
     return wanted

@@ -1,5 +1,6 @@
 """Sizing report"""
 
+from trisub import spice
 from trisub.design import ROOT
 from trisub.gmid import table
 from trisub.sizing import equations
@@ -154,7 +155,7 @@ def text(targets, result, reports, core, mirrors, ranges):
               "The range that the core gives each output of the mirror network over the sweep.", ""]
     entries = []
     for report in reports:
-        ut = 8.617333262e-5 * (report.corner.temp + 273.15)
+        ut = spice.thermal_voltage(report.corner.temp)
         entries.append((report.corner.name, f"{report.ranges['itail'][0]:.3f} to {report.ranges['itail'][1]:.3f}",
                         f"{report.corner.vdd - report.ranges['itail'][1]:.3f}",
                         f"{report.ranges['isink1'][0] / ut:.2f} to {report.ranges['isink1'][1] / ut:.2f}",
