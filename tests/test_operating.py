@@ -9,7 +9,7 @@ import numpy
 import pytest
 
 from trisub import bench, design, netlist, spice
-from trisub.sizing import corners, equations, operating, sizer
+from trisub.sizing import corners, equations, operating, small_signal
 from trisub.sizing.operating import OperatingError
 
 CASES = Path(__file__).parent / "cases" / "operating"
@@ -98,7 +98,7 @@ def held_reading(point, cells, folder, frequency):
 .include ota_core.spice
 .include ota.spice
 vsupply vdd 0 {{vdd}}
-iref ibias 0 {operating.REFERENCE:g}
+iref ibias 0 {operating.follower().reference:g}
 vin inp 0 {{vdd/2}}
 xdut vdd 0 inp out out ibias ota
 vhold out 0 {point.nodes['out']!r}
@@ -277,7 +277,7 @@ def test_stale_sweep_is_not_read(cells, tmp_path, monkeypatch):
     folder.mkdir()
     (folder / operating.SWEEP).write_text((CASES / "tt27_1v20_sweep.txt").read_text())
     deck = operating.deck
-    monkeypatch.setattr(operating, "deck", lambda *args: without_sweep(deck(*args)))
+    monkeypatch.setattr(operating, "deck", lambda *args, **keywords: without_sweep(deck(*args, **keywords)))
     print("running a deck that writes no sweep into a folder that holds one from before")
     with pytest.raises(OperatingError, match="no ramp file"):
         operating.run(corners.named("ss85_1v08"), cells, folder, SAMPLE_DEVICES, SAMPLE_NODES)
@@ -351,7 +351,7 @@ def test_sample_reads():
 
 
 def test_first_stage_resistance_against_ac(point, cells, tmp_path):
-    predicted = sizer.small_signal(point, corners.named(CORNER), point.devices["CQ"]["c"]).ro1
+    predicted = small_signal.small_signal(point, corners.named(CORNER), point.devices["CQ"]["c"]).ro1
     figures = held_reading(point, cells, tmp_path / "held", RESISTANCE_FREQUENCY)
     simulated = 1 / figures["conductance"]
     print(f"  r_o1 from the read-back {predicted / 1e6:.1f} MOhm, from the AC reading {simulated / 1e6:.1f} MOhm, "

@@ -1,28 +1,38 @@
 """Sizer loop tests"""
 
+import dataclasses
 import math
 
 import pytest
 
-from trisub.sizing import sizer
-from trisub.sizing.sizer import SizingError
+from trisub.sizing import groups, sizer
+from trisub.sizing.topology import SizingError
 
-START = {"fingers": None, "ca": None, "cc": None}
+
+@dataclasses.dataclass(frozen=True)
+class Record:
+    fingers: dict | None
+    ca: float | None
+    cc: float | None
+
+
+START = Record(None, None, None)
 
 
 def stepper(states):
     """A fake step that hands out the given states in turn and counts its calls."""
     calls = []
 
-    def step(state):
-        calls.append(state)
+    def step(record, number):
+        calls.append(record)
+        assert number == len(calls)
         return states[len(calls) - 1]
 
     return step, calls
 
 
 def state(fingers, ca=0.3e-12, cc=2.0e-12):
-    return {"fingers": {"MP1": fingers, "MSW": 4}, "ca": ca, "cc": cc}
+    return Record({"MP1": fingers, "MSW": 4}, ca, cc)
 
 
 # ---------------------------------------------------------------- iterate
@@ -56,7 +66,7 @@ def test_first_pass_is_never_taken_as_settled():
     states = [state(10), state(10)]
     step, calls = stepper(states)
     print("a step that returns the start's own sizes")
-    final, history = sizer.iterate(step, {**state(10)}, max_passes=10)
+    final, history = sizer.iterate(step, state(10), max_passes=10)
     assert len(calls) == 2 and final is states[1]
 
 
@@ -67,10 +77,10 @@ def test_first_pass_is_never_taken_as_settled():
 ])
 def test_capacitance_just_past_the_tolerance(key, factor, passes):
     first = state(10)
-    moved = {**first, key: first[key] * factor}
-    states = [first, moved, dict(moved)]
+    moved = dataclasses.replace(first, **{key: getattr(first, key) * factor})
+    states = [first, moved, dataclasses.replace(moved)]
     step, calls = stepper(states)
-    change = sizer.changed(first[key], moved[key])
+    change = sizer.changed(getattr(first, key), getattr(moved, key))
     print(f"{key} moves by {change * 100:.3f} % between passes 1 and 2")
     final, history = sizer.iterate(step, START, max_passes=10, tolerance=0.01)
     assert len(calls) == passes and len(history) == passes
@@ -96,7 +106,7 @@ def test_loop_with_a_nan_capacitance_does_not_settle():
     (0.2, 1, (3, 1)),
 ])
 def test_closest_ratio(ratio, least, expected):
-    found = sizer.closest_ratio(ratio, least)
+    found = groups.closest_ratio(ratio, least)
     print(f"ratio {ratio} from {least} MSA fingers: MSA {found[0]}, MSB {found[1]}, {found[1] / found[0]:.4f}")
     assert found == expected
 

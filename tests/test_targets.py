@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from trisub import cli
-from trisub.sizing import sizer, targets
+from trisub.sizing import targets, topology
 
 CASES = Path(__file__).parent / "cases" / "targets"
 
@@ -30,7 +30,7 @@ def test_design_targets_load():
     assert found.c_load == pytest.approx(10e-12)
     assert found.amps("tail") == pytest.approx(200e-9)
     assert found.groups["pair_p"].devices == ("MP1", "MP2")
-    sizer.check_targets(found)
+    topology.check_targets(found)
 
 
 @pytest.mark.parametrize("name", sorted(REFUSED))
@@ -53,8 +53,8 @@ def test_group_with_another_device_fails(tmp_path):
     print("a group that names a device the core does not hold in it")
     path = tmp_path / "ota.toml"
     path.write_text(targets.TARGETS.read_text().replace('devices = ["M9"]', 'devices = ["M11"]'))
-    with pytest.raises(sizer.SizingError, match="out_p"):
-        sizer.check_targets(targets.load(path))
+    with pytest.raises(topology.SizingError, match="out_p"):
+        topology.check_targets(targets.load(path))
 
 
 def test_command_line_reports_one_error_line(capsys):

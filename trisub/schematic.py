@@ -314,12 +314,15 @@ def relative(path):
     return str(path.relative_to(design.ROOT)) if path.is_relative_to(design.ROOT) else str(path)
 
 
-def write_all(mirrors_path=design.MIRRORS, core_path=design.CORE, folder=XSCHEM):
-    """Write the schematics of ota_mirrors, ota_core and ota and the symbols of ota_core and ota, and return their paths."""
+def write_all(mirrors_path=design.MIRRORS, core_path=design.CORE, folder=XSCHEM, sources=None):
+    """Write the schematics of ota_mirrors, ota_core and ota and the symbols of ota_core and ota, and return their paths.
+
+    sources names the two design tables in the schematics' headers where they are read from a staging copy.
+    """
     folder = Path(folder)
     ota = design.load_ota(mirrors_path, core_path)
     mirrors, core = ota.instances["xmirrors"], ota.instances["xcore"]
-    mirrors_source, core_source = relative(mirrors_path), relative(core_path)
+    mirrors_source, core_source = sources or (relative(mirrors_path), relative(core_path))
 
     # Build every text before writing any, so a refused table leaves the folder as it was
     try:

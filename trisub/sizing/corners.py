@@ -10,6 +10,9 @@ from trisub.design import ROOT
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
+# The corner at which the sizer reads its bias and solves its nominal stage
+NOMINAL = "tt27_1v20"
+
 
 class CornerError(ValueError):
     pass

@@ -12,7 +12,7 @@ import numpy
 
 from trisub import bench, spice
 from trisub.design import ROOT
-from trisub.sizing import equations
+from trisub.sizing import equations, targets as target_file
 
 CELLS = ROOT / "build" / "netlist"
 FOLDER = ROOT / "build" / "sizing" / "op"
@@ -27,10 +27,7 @@ RAMP_STEP = 100e-6
 RAMP_LIMIT = 200e-6
 DECK = "op"
 
-# Bench of the follower
-REFERENCE = 50e-9
-LOAD = 10e-12
-SWING = 0.3
+# Bench of the follower: the input step, and the reference, load and swing from the design targets
 STEP = 0.01
 LOW_GMIN = 1e-15
 GMIN = 1e-12
@@ -184,10 +181,25 @@ def nodes(core=CORE):
     return list(found.items())
 
 
-def sweep_points(corner):
+@dataclasses.dataclass(frozen=True)
+class Follower:
+    """The follower's reference current in A, load in F and input swing in V."""
+    reference: float
+    load: float
+    swing: float
+
+
+def follower(targets=None):
+    """The follower's settings from the design targets, those of design/ota.toml unless given."""
+    targets = targets or target_file.load()
+    return Follower(targets.amps("reference"), targets.c_load, targets.limits["swing_v"])
+
+
+def sweep_points(corner, settings=None):
     """Input voltages of the sweep: VDD/2 plus or minus the THD sine's amplitude."""
-    count = round(2 * SWING / STEP) + 1
-    return corner.vdd / 2 - SWING + STEP * numpy.arange(count)
+    swing = (settings or follower()).swing
+    count = round(2 * swing / STEP) + 1
+    return corner.vdd / 2 - swing + STEP * numpy.arange(count)
 
 
 def names(devices, nodes):
@@ -206,22 +218,22 @@ def sweep_columns(nodes):
     return ["input", *(f"node_{name.lower()}" for name, _ in nodes), "idd", *(f"id_{name.lower()}" for name in SWEPT)]
 
 
-def deck(corner, devices, nodes, sweep=SWEEP):
+def deck(corner, devices, nodes, sweep=SWEEP, settings=None):
     """The ngspice deck of the follower at one corner: the operating point, again at a low gmin, and the input sweep."""
+    settings = settings or follower()
     devices = checked_devices(devices)
     nodes = checked_nodes(nodes)
     by_name = {device.name: device for device in devices}
     if missing := [name for name in SWEPT if name not in by_name]:
         raise OperatingError(f"the sweep needs the drain current of {', '.join(missing)}, which the device list lacks")
-    points = sweep_points(corner)
     header = spice.header(corner.process, corner.temp, corner.vdd, passives=corner.passives)
     lines = [f"* operating point of the OTA as a follower at {corner.name}", header.rstrip(),
              *(f".include {name}" for name in NETLISTS),
              "vsupply vdd 0 {vdd}",
-             f"iref ibias 0 {REFERENCE:g}",
-             "vin inp 0 dc {vdd/2} " + ramp_source(corner),
+             f"iref ibias 0 {settings.reference:g}",
+             "vin inp 0 dc {vdd/2} " + ramp_source(corner, settings),
              "xdut vdd 0 inp out out ibias ota",
-             f"cload out 0 {LOAD:g}",
+             f"cload out 0 {settings.load:g}",
              ".control",
              "set numdgt = 12",
              "save all " + " ".join(by_name[name].vector("id") for name in SWEPT)]
@@ -264,22 +276,22 @@ def ramp_file(sweep):
     return str(path.with_name(f"{path.stem}_ramp{path.suffix}"))
 
 
-def ramp_source(corner):
+def ramp_source(corner, settings=None):
     """The input's PWL source: hold VDD/2, fall to the bottom, pause, rise to the top."""
-    points = sweep_points(corner)
+    points = sweep_points(corner, settings)
     centre, bottom, top = corner.vdd / 2, points[0], points[-1]
     levels = (centre, bottom, bottom, top)
     return "pwl(" + " ".join(f"{time:g} {level:.6f}" for time, level in zip((0.0, *RAMP_TIMES), levels)) + ")"
 
 
-def sample_ramp(sweep, nodes, corner):
+def sample_ramp(sweep, nodes, corner, settings=None):
     """Write the sweep file at the sweep's input points from the rising part of the ramp."""
     columns = sweep_columns(nodes)
     path = Path(ramp_file(sweep))
     rows = read_columns(path, columns, "ramp")
     table = numpy.array(rows) if rows else numpy.empty((0, len(columns) + 1))
     rising = table[table[:, 0] >= RAMP_TIMES[1] * (1 - 1e-9)] if table.size else table
-    points = sweep_points(corner)
+    points = sweep_points(corner, settings)
     if len(rising) < 2 * len(points) or numpy.any(numpy.diff(rising[:, 1]) <= 0) \
             or rising[0, 1] > points[0] + 1e-6 or rising[-1, 1] < points[-1] - 1e-6:
         raise OperatingError(f"the ramp in {path} does not rise through {points[0]:.3f} V to {points[-1]:.3f} V in enough steps")
@@ -329,12 +341,12 @@ def read_printed(text, expected):
     return found
 
 
-def read_sweep(path, nodes):
+def read_sweep(path, nodes, settings=None):
     """The input sweep that wrdata wrote: a header of names, then one row a point over the whole range."""
     path = Path(path)
     columns = sweep_columns(nodes)
     rows = read_columns(path, columns, "sweep")
-    count = round(2 * SWING / STEP) + 1
+    count = round(2 * (settings or follower()).swing / STEP) + 1
     if len(rows) != count:
         raise OperatingError(f"the sweep file {path} has {len(rows)} points, not {count}")
     table = numpy.array(rows)
@@ -349,7 +361,7 @@ def read_sweep(path, nodes):
                  {name: data[f"id_{name.lower()}"] for name in SWEPT})
 
 
-def read(text, sweep_file, devices, nodes):
+def read(text, sweep_file, devices, nodes, settings=None):
     """The operating point from ngspice's output and the sweep file; anything missing or garbled raises OperatingError."""
     devices = checked_devices(devices)
     nodes = checked_nodes(nodes)
@@ -363,7 +375,7 @@ def read(text, sweep_file, devices, nodes):
         else:
             voltages[quantity] = found[name]
     return OperatingPoint(values, voltages, found["idd"], found["qfg_offset"], found["qfg_offset_low_gmin"],
-                          read_sweep(sweep_file, nodes))
+                          read_sweep(sweep_file, nodes, settings))
 
 
 def cells(folder, source=CELLS):
@@ -385,9 +397,10 @@ def chosen(given_devices, given_nodes):
     return (devices() if given_devices is None else given_devices, nodes() if given_nodes is None else given_nodes)
 
 
-def run(corner, cells_folder=CELLS, folder=None, devices=None, nodes=None):
+def run(corner, cells_folder=CELLS, folder=None, devices=None, nodes=None, settings=None):
     """Run the follower at one corner in its own folder and read its operating point."""
     devices, nodes = chosen(devices, nodes)
+    settings = settings or follower()
     folder = spice.prepare(Path(folder) if folder else FOLDER / corner.name)
     sweep = folder / SWEEP
     for path in (sweep, Path(ramp_file(sweep))):
@@ -396,7 +409,7 @@ def run(corner, cells_folder=CELLS, folder=None, devices=None, nodes=None):
         cells(folder, cells_folder)
     except OperatingError as error:
         raise OperatingError(f"{corner.name}: {error}") from None
-    text = deck(corner, devices, nodes)
+    text = deck(corner, devices, nodes, settings=settings)
     log = spice.log(folder, DECK)
     try:
         printed = spice.run(text, folder, DECK)
@@ -405,20 +418,21 @@ def run(corner, cells_folder=CELLS, folder=None, devices=None, nodes=None):
     except OSError as error:
         raise OperatingError(f"{corner.name}: ngspice cannot be started: {error}") from None
     try:
-        sample_ramp(sweep, nodes, corner)
-        point = read(printed, sweep, devices, nodes)
+        sample_ramp(sweep, nodes, corner, settings)
+        point = read(printed, sweep, devices, nodes, settings)
     except OperatingError as error:
         raise OperatingError(f"{corner.name}: {error} (its log is {log})") from None
     point.corner = corner.name
     return point
 
 
-def run_corners(corners, cells_folder=CELLS, folder=FOLDER, devices=None, nodes=None, workers=None):
+def run_corners(corners, cells_folder=CELLS, folder=FOLDER, devices=None, nodes=None, workers=None, settings=None):
     """Run every corner, one ngspice process each in folder/<corner>, as many at once as there are cores to use."""
     devices, nodes = chosen(devices, nodes)
+    settings = settings or follower()
     workers = workers or len(os.sched_getaffinity(0))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {corner.name: pool.submit(run, corner, cells_folder, Path(folder) / corner.name, devices, nodes)
+        futures = {corner.name: pool.submit(run, corner, cells_folder, Path(folder) / corner.name, devices, nodes, settings)
                    for corner in corners}
     points, errors = {}, []
     for name, future in futures.items():

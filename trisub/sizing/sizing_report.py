@@ -4,6 +4,8 @@ from trisub import spice
 from trisub.design import ROOT
 from trisub.gmid import table
 from trisub.sizing import equations
+from trisub.sizing.corner_checks import MISMATCH_CORNER
+from trisub.sizing.corners import NOMINAL
 
 REPORT = ROOT / "doc" / "sizing.rst"
 
@@ -26,8 +28,9 @@ def region(device, values, corner):
     unit = device.unit
     vsb = max(0.0, -values["vbs"]) if unit.kind == "nmos" else 0.0
     try:
-        curve = table.load(unit.model, corner.process, corner.temp).curve(unit.l, unit.w, min(max(abs(values["vds"]), 0.01), 1.4),
-                                                                          min(vsb, 0.6))
+        data = table.load(unit.model, corner.process, corner.temp)
+        vds, vsb_axis = data.axes["vds"], data.axes["vsb"]
+        curve = data.curve(unit.l, unit.w, min(max(abs(values["vds"]), float(vds[0])), float(vds[-1])), min(vsb, float(vsb_axis[-1])))
         peak, _ = curve.maximum()
     except ValueError:
         return "outside the tables"
@@ -37,8 +40,6 @@ def region(device, values, corner):
 
 
 def text(targets, result, reports, core, mirrors, ranges):
-    from trisub.sizing.sizer import MISMATCH_CORNER, NOMINAL
-
     nominal = next(report for report in reports if report.corner.name == NOMINAL)
     op = result.ops[NOMINAL]
     small = result.smalls[NOMINAL]
@@ -72,10 +73,10 @@ def text(targets, result, reports, core, mirrors, ranges):
     history = []
     previous = None
     for number, entry in enumerate(result.history, 1):
-        moved = "" if previous is None else ", ".join(f"{name} {previous['fingers'][name]} to {count}"
-                                                       for name, count in entry["fingers"].items() if previous["fingers"][name] != count) or "none"
-        history.append((str(number), f"{entry['ca'] * 1e12:.4f}", f"{entry['cq'] * 1e12:.3f}", f"{entry['cc'] * 1e12:.4f}",
-                        f"{entry['rc'] / 1e6:.4f}", moved or "first sizes"))
+        moved = "" if previous is None else ", ".join(f"{name} {previous.fingers[name]} to {count}"
+                                                       for name, count in entry.fingers.items() if previous.fingers[name] != count) or "none"
+        history.append((str(number), f"{entry.ca * 1e12:.4f}", f"{entry.cq * 1e12:.3f}", f"{entry.cc * 1e12:.4f}",
+                        f"{entry.rc / 1e6:.4f}", moved or "first sizes"))
         previous = entry
     lines += rows(("Pass", "C_A (pF)", "C_QFG (pF)", "C_c (pF)", "R_c (MOhm)", "Fingers changed"), history)
 

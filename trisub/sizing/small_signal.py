@@ -1,0 +1,82 @@
+"""Small-signal parameters of the operating point"""
+
+import dataclasses
+import math
+
+from trisub.sizing import equations, operating, prediction
+
+
+@dataclasses.dataclass(frozen=True, kw_only=True)
+class Small:
+    """The small-signal values of one corner's operating point."""
+    corner: object
+    gm1: float
+    gm_p: float
+    gm_n: float
+    ro1: float
+    ca_raw: float
+    qfg_node: float
+    cq: float
+    k: float
+    gm9: float
+    gm10: float
+    gm2: float
+    ro2: float
+    mirror_pole: float
+    c_tail: float
+
+    def stage(self, targets, cc_scale, rc_scale):
+        ca = self.ca_raw * (1 + targets.compensation["extraction_share"])
+        return prediction.Stage(gm1=self.gm1, ro1=self.ro1, ca=ca, gm2=self.gm2, ro2=self.ro2, cl=targets.c_load,
+                                mirror_pole=self.mirror_pole, cc_scale=cc_scale, rc_scale=rc_scale, name=self.corner.name)
+
+
+def parallel(*values):
+    return 1 / sum(1 / value for value in values)
+
+
+def drain_capacitance(op, name):
+    return operating.node_capacitance(op, drains=(name,))
+
+
+def gate_capacitance(op, name):
+    return operating.node_capacitance(op, gates=(name,))
+
+
+def qfg_node_capacitance(op):
+    return operating.node_capacitance(op, **operating.QFG_NODE)
+
+
+def source_capacitance(op, name):
+    """A source's coupling to its gate, gate overlap and junction."""
+    values = op.devices[name]
+    return abs(values["cgs"]) + values["cgso"] + values["capbs"]
+
+
+def cascoded(gds_cascode, gm_cascode, below):
+    """The resistance looking into a cascode's drain over a source resistance."""
+    return below + (1 + gm_cascode * below) / gds_cascode
+
+
+def small_signal(op, corner, cq):
+    """gm1, r_o1, C_A, the QFG divider, gm2 and the mirror pole from one operating point; cq is this corner's C_QFG."""
+    d = op.devices
+    sink = 1 / (d["M4"]["gds"] + d["MP2"]["gds"])
+    down = cascoded(d["M6"]["gds"], d["M6"]["gm"] + d["M6"]["gmbs"], sink)
+    top = 1 / (d["M8"]["gds"] + d["MN2"]["gds"])
+    up = cascoded(d["M8C"]["gds"], d["M8C"]["gm"] + d["M8C"]["gmbs"], top)
+
+    # Add C_QFG in series with the QFG node to equation (47)
+    qfg_node = qfg_node_capacitance(op)
+    k = equations.qfg_divider(cq, qfg_node)
+    ca_raw = equations.first_stage_capacitance(drain_capacitance(op, "M6"), drain_capacitance(op, "M8C"),
+                                               gate_capacitance(op, "M9"), cq, qfg_node)
+
+    # Place the mirror pole at the top mirror's gate, whose conductance is gm7 through its cascode
+    gate_node = gate_capacitance(op, "M7") + gate_capacitance(op, "M8") + drain_capacitance(op, "M7C") + drain_capacitance(op, "M5")
+    c_tail = (source_capacitance(op, "MP1") + source_capacitance(op, "MP2") + source_capacitance(op, "MSW")
+              + drain_capacitance(op, "MTP"))
+    return Small(corner=corner, gm1=d["MP2"]["gm"] + d["MN2"]["gm"], gm_p=d["MP2"]["gm"], gm_n=d["MN2"]["gm"], ro1=parallel(up, down),
+                 ca_raw=ca_raw, qfg_node=qfg_node, cq=cq, k=k, gm9=d["M9"]["gm"], gm10=d["M10"]["gm"],
+                 gm2=equations.second_stage_gm(d["M9"]["gm"], d["M10"]["gm"], k), ro2=1 / (d["M9"]["gds"] + d["M10"]["gds"]),
+                 mirror_pole=d["M7"]["gm"] / (2 * math.pi * gate_node), c_tail=c_tail)
