@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy
 
 from trisub import spice
+from trisub.bisection import bisect
 from trisub.gmid import grid
 from trisub.gmid.grid import TABLES, TableError
 
@@ -129,13 +130,8 @@ class Curve:
                              f"above its maximum ({numpy.nanmin(ratio[start:]):.3f} S/A at V_GS up to {self.vgs[-1]:g} V)")
 
         # Bisect on the interpolated curve, so that the point returned has the target's gm/ID
-        low, high = float(self.vgs[index]), float(self.vgs[index + 1])
-        for _ in range(BISECTIONS):
-            middle = (low + high) / 2
-            if self.at_vgs(middle).gm_id >= target:
-                low = middle
-            else:
-                high = middle
+        low, high = bisect(lambda vgs: self.at_vgs(vgs).gm_id >= target,
+                           float(self.vgs[index]), float(self.vgs[index + 1]), BISECTIONS)
         return self.at_vgs((low + high) / 2)
 
 

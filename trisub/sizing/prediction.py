@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 import numpy
 
+from trisub.bisection import bisect
 from trisub.sizing.equations import EquationError, checked, mcpzc_resistor
 
 # The ac bench reads the gain-bandwidth product as |A(f)| f at this frequency
@@ -182,13 +183,8 @@ def unity_gain(stage, cc, rc):
         raise PredictionError(f"{stage.name}: |A| is below unity already at {low:.3g} Hz")
 
     # Bisect the crossing on a log scale
-    lower, upper = math.log10(frequencies[index - 1]), math.log10(frequencies[index])
-    for _ in range(BISECTIONS):
-        middle = (lower + upper) / 2
-        if abs(response(stage, cc, rc, [10 ** middle])[0]) >= 1:
-            lower = middle
-        else:
-            upper = middle
+    lower, upper = bisect(lambda exponent: abs(response(stage, cc, rc, [10 ** exponent])[0]) >= 1,
+                          math.log10(frequencies[index - 1]), math.log10(frequencies[index]), BISECTIONS)
     ugf = 10 ** ((lower + upper) / 2)
 
     # Unwrap the phase from below the first pole up to the crossing
@@ -254,14 +250,10 @@ def solve(stages, target_pm_deg, nominal=None):
     if previous is None:
         raise PredictionError(f"a phase margin of {target:g} deg is met already at the smallest C_c searched, {cc:.3g} F")
 
-    # Bisect between the last C_c that missed and the first that met
-    lower, upper = math.log10(previous), math.log10(cc)
-    for _ in range(BISECTIONS):
-        middle = (lower + upper) / 2
-        if margin(10 ** middle) >= target:
-            upper = middle
-        else:
-            lower = middle
+    # Bisect between the last C_c that missed and the first that met. Keep the test as "not >="
+    # and not "<", because a NaN margin must still count as a miss
+    lower, upper = bisect(lambda exponent: not margin(10 ** exponent) >= target,
+                          math.log10(previous), math.log10(cc), BISECTIONS)
     cc = 10 ** upper
     rc = mcpzc_resistor(nominal.gm2, nominal.cl, cc)
     return cc, rc, [predict(stage, cc, rc) for stage in stages]
@@ -287,12 +279,7 @@ def hand_estimate(stage, cc, rc):
     lower, upper = math.log10(p1), math.log10(p2) + 3
     if magnitude(10 ** lower) < 1 or magnitude(10 ** upper) > 1:
         raise PredictionError(f"{stage.name}: the hand formula finds no unity crossing between p1 and 1000 p2")
-    for _ in range(BISECTIONS):
-        middle = (lower + upper) / 2
-        if magnitude(10 ** middle) >= 1:
-            lower = middle
-        else:
-            upper = middle
+    lower, upper = bisect(lambda exponent: magnitude(10 ** exponent) >= 1, lower, upper, BISECTIONS)
     omega = 10 ** ((lower + upper) / 2)
     pm = 180 - math.degrees(math.atan(omega / p1) + math.atan(omega / p2) + math.atan(omega / zero))
     return omega / (2 * math.pi), pm, p1, p2, zero

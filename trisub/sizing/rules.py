@@ -2,6 +2,7 @@
 
 import math
 
+from trisub.bisection import bisect
 from trisub.gmid import table
 from trisub.gmid.grid import TableError
 
@@ -37,12 +38,7 @@ def point_at_current(model, process, temp, w, l, vds, current, vsb=0.0):
             raise RuleError(f"{model} {w:g}/{l:g} carries under {current * 1e9:.4g} nA a finger even at V_GS {high:g} V")
         if curve.at_vgs(low)["id"] > current:
             raise RuleError(f"{model} {w:g}/{l:g} carries over {current * 1e9:.4g} nA a finger already at V_GS {low:g} V")
-        for _ in range(BISECTIONS):
-            middle = (low + high) / 2
-            if curve.at_vgs(middle)["id"] < current:
-                low = middle
-            else:
-                high = middle
+        low, high = bisect(lambda vgs: curve.at_vgs(vgs)["id"] < current, low, high, BISECTIONS)
         return curve.at_vgs((low + high) / 2)
     except TableError as error:
         raise RuleError(f"{model} {w:g}/{l:g} at {current * 1e9:.4g} nA a finger: {error}") from None
@@ -72,12 +68,7 @@ def saturation_voltage(model, process, temp, w, l, current, fraction=0.98, vsb=0
     low, high = float(data.axes["vds"][0]), near
     if share(low) >= fraction:
         return low
-    for _ in range(BISECTIONS):
-        middle = (low + high) / 2
-        if share(middle) < fraction:
-            low = middle
-        else:
-            high = middle
+    low, high = bisect(lambda vds: share(vds) < fraction, low, high, BISECTIONS)
     return (low + high) / 2
 
 
