@@ -76,7 +76,7 @@ def test_every_listed_miss_is_a_row():
 
 def test_text_form_of_table_x_would_not_reproduce_table_xv():
     print("MCPZC C_c without the script's 1/2 doubles, and the CBC term inside the root is not even a capacitance")
-    cc, _ = equations.mcpzc(3.97e-6, 24.14e-6, 40e-12, 323e-15, 60)
+    cc = equations.mcpzc(3.97e-6, 24.14e-6, 40e-12, 323e-15, 60).cc
     assert 1.96e-12 < cc < 1.97e-12
     tan = math.tan(math.radians(60))
     ratio = 3.97 / 24.14
@@ -234,8 +234,8 @@ def test_cbc_just_past_a_negative_capacitance(factor, refused):
         with pytest.raises(EquationError, match="CBC"):
             equations.cbc_current(GM1 * N * V_T, GM2 * N * V_T, LOAD, C_A, r_o1, PHASE, N, V_T)
     else:
-        assert equations.cbc(GM1, GM2, LOAD, C_A, r_o1, PHASE)[0] > 0
-        assert equations.cbc_current(GM1 * N * V_T, GM2 * N * V_T, LOAD, C_A, r_o1, PHASE, N, V_T)[0] > 0
+        assert equations.cbc(GM1, GM2, LOAD, C_A, r_o1, PHASE).cc > 0
+        assert equations.cbc_current(GM1 * N * V_T, GM2 * N * V_T, LOAD, C_A, r_o1, PHASE, N, V_T).cc > 0
 
 
 # ---------------------------------------------------------------- the class-AB stage and the forms
@@ -293,11 +293,36 @@ def test_current_form_agrees_with_transconductance_form(transconductance, curren
     assert second == pytest.approx(first, rel=1e-12)
 
 
+@pytest.mark.parametrize("scheme, kind", [
+    ("mcnr", equations.Miller), ("mcpzc", equations.Miller), ("vbc", equations.Buffered), ("cbc", equations.Buffered),
+    ("mcnr_current", equations.Miller), ("mcpzc_current", equations.Miller),
+    ("vbc_current", equations.Buffered), ("cbc_current", equations.Buffered),
+])
+def test_each_scheme_names_its_results(scheme, kind):
+    result = SCHEMES[scheme](PHASE)
+    print(f"{scheme}: {result}")
+    assert type(result) is kind
+    cc, other = result
+    assert (cc, other) == (result.cc, result[1])
+
+
+def test_named_results_are_not_swapped():
+    print("R_c and g_m of the buffer against their own formulas, from the named C_c")
+    mcnr = equations.mcnr(GM1, GM2, LOAD, PHASE)
+    mcpzc = equations.mcpzc(GM1, GM2, LOAD, C_A, PHASE)
+    vbc = equations.vbc(GM1, GM2, LOAD, C_A, PHASE)
+    cbc = equations.cbc(GM1, GM2, LOAD, C_A, R_O1, PHASE)
+    assert mcnr.rc == 1 / GM2 and mcnr.cc == GM1 / GM2 * LOAD * math.tan(math.radians(PHASE))
+    assert mcpzc.rc == equations.mcpzc_resistor(GM2, LOAD, mcpzc.cc)
+    assert vbc.gm_buffer == GM2 * vbc.cc / LOAD
+    assert cbc.gm_buffer == math.tan(math.radians(PHASE)) / equations.gbw_ratio(PHASE) * GM1
+
+
 # ---------------------------------------------------------------- figures of merit
 
 
 def test_fom_s_forms_agree():
-    cc, _ = equations.mcpzc(GM1, GM2, LOAD, C_A, PHASE)
+    cc = equations.mcpzc(GM1, GM2, LOAD, C_A, PHASE).cc
     gbw = equations.gbw(GM1, cc)
     print(f"GBW {gbw:.4g} Hz")
     assert equations.fom_s(gbw, LOAD, GM1 + GM2) == pytest.approx(equations.fom_s_ratio(GM1, GM1 + GM2, LOAD, cc))
@@ -321,14 +346,14 @@ def test_fom_expressions_follow_from_c_c(scheme, output_class):
     alpha = equations.alpha_of(output_class)
     ratio = GM1 / GM2
     r_o1 = 1e30
-    cc, other = {
+    network = {
         "mcnr": lambda: equations.mcnr(GM1, alpha * GM2, LOAD, PHASE),
         "mcpzc": lambda: equations.mcpzc(GM1, alpha * GM2, LOAD, C_A, PHASE),
         "vbc": lambda: equations.vbc(GM1, alpha * GM2, LOAD, C_A, PHASE),
         "cbc": lambda: equations.cbc(GM1, alpha * GM2, LOAD, C_A, r_o1, PHASE),
     }[scheme]()
-    buffer_gm = other if scheme in ("vbc", "cbc") else 0
-    expected = equations.fom_s_ratio(GM1, GM1 + GM2 + buffer_gm, LOAD, cc)
+    buffer_gm = network.gm_buffer if isinstance(network, equations.Buffered) else 0
+    expected = equations.fom_s_ratio(GM1, GM1 + GM2 + buffer_gm, LOAD, network.cc)
     found = {
         "mcnr": lambda: equations.fom_mcnr(ratio, PHASE, output_class),
         "mcpzc": lambda: equations.fom_mcpzc(ratio, LOAD, C_A, PHASE, output_class),

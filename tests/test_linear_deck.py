@@ -176,7 +176,7 @@ def test_design_point_loads(point):
     assert stage.name == "design_point" and stage.mirror_pole == 1e6 and stage.cc_scale == stage.rc_scale == 1
     assert (stage.gm1, stage.gm2, stage.ca, stage.cl, stage.ro1, stage.ro2) == (2.5e-6, 16e-6, 0.3e-12, 10e-12, 1e9, 30e6)
     formula = equations.mcpzc(stage.gm1, stage.gm2, stage.cl, stage.ca, 60)
-    assert (cc, rc) == tuple(float(f"{value:.4g}") for value in formula)
+    assert (cc, rc) == (float(f"{formula.cc:.4g}"), float(f"{formula.rc:.4g}"))
 
 
 def test_point_without_mirror_loads(tmp_path):

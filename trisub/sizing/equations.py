@@ -1,6 +1,7 @@
 """Compensation equations"""
 
 import math
+from typing import NamedTuple
 
 # The formulas are those of "Design of Low Power Sub-Threshold Two-Stage CMOS OTAs Using
 # Different Compensation Techniques" (Section 4.2, Tables X and XI, and Section 5.3, Table XVI).
@@ -9,6 +10,18 @@ import math
 
 class EquationError(ValueError):
     pass
+
+
+class Miller(NamedTuple):
+    """C_c and R_c of MCNR and MCPZC."""
+    cc: float
+    rc: float
+
+
+class Buffered(NamedTuple):
+    """C_c and the buffer's transconductance, g_mVB of VBC or g_mCB of CBC."""
+    cc: float
+    gm_buffer: float
 
 
 def checked(**values):
@@ -84,13 +97,13 @@ def gbw_ratio(phase_margin_deg):
 # Compensation, transconductance form (Table X)
 
 def mcnr(gm1, gm2, c_load, phase_margin_deg):
-    """Miller compensation with nulling resistor, equation (39): (C_c, R_c)."""
+    """Miller compensation with nulling resistor, equation (39): Miller(C_c, R_c)."""
     gm1, gm2, c_load = checked(gm1=gm1, gm2=gm2, c_load=c_load)
-    return gm1 / gm2 * c_load * tangent(phase_margin_deg), 1 / gm2
+    return Miller(gm1 / gm2 * c_load * tangent(phase_margin_deg), 1 / gm2)
 
 
 def mcpzc(gm1, gm2, c_load, c_a, phase_margin_deg):
-    """Miller compensation with pole-zero cancellation, equation (40): (C_c, R_c).
+    """Miller compensation with pole-zero cancellation, equation (40): Miller(C_c, R_c).
 
     C_c carries tan(Phi)/2 as in the thesis's calculation script (Appendix A). The text of
     Table X lost the 1/2, and only the script reproduces Table XV.
@@ -99,7 +112,7 @@ def mcpzc(gm1, gm2, c_load, c_a, phase_margin_deg):
     tan = tangent(phase_margin_deg)
     ratio = gm1 / gm2
     cc = ratio * tan / 2 * (1 + math.sqrt(1 + 4 * c_load / (c_a * ratio * tan))) * c_a
-    return cc, mcpzc_resistor(gm2, c_load, cc)
+    return Miller(cc, mcpzc_resistor(gm2, c_load, cc))
 
 
 def mcpzc_resistor(gm2, c_load, cc):
@@ -109,14 +122,14 @@ def mcpzc_resistor(gm2, c_load, cc):
 
 
 def vbc(gm1, gm2, c_load, c_a, phase_margin_deg):
-    """Voltage-buffer compensation, equation (41): (C_c, g_mVB)."""
+    """Voltage-buffer compensation, equation (41): Buffered(C_c, g_mVB)."""
     gm1, gm2, c_load, c_a = checked(gm1=gm1, gm2=gm2, c_load=c_load, c_a=c_a)
     cc = math.sqrt(gm1 / gm2 * c_load * c_a * tangent(phase_margin_deg))
-    return cc, gm2 * cc / c_load
+    return Buffered(cc, gm2 * cc / c_load)
 
 
 def cbc(gm1, gm2, c_load, c_ac, r_o1, phase_margin_deg):
-    """Current-buffer compensation, equation (42): (C_c, g_mCB).
+    """Current-buffer compensation, equation (42): Buffered(C_c, g_mCB).
 
     The term C_L / (2 g_m2 r_o1) is subtracted outside the square root, as in the thesis's
     calculation script (Appendix A). The text of Table X puts it inside, and only the
@@ -127,41 +140,41 @@ def cbc(gm1, gm2, c_load, c_ac, r_o1, phase_margin_deg):
     cc = math.sqrt(gm1 / gm2 / ratio * c_load * c_ac) - c_load / (2 * gm2 * r_o1)
     if cc <= 0:
         raise EquationError(f"CBC gives C_c = {cc:.4g} F: C_L / (2 g_m2 r_o1) exceeds the square-root term")
-    return cc, tangent(phase_margin_deg) / ratio * gm1
+    return Buffered(cc, tangent(phase_margin_deg) / ratio * gm1)
 
 
 # Compensation, current form (Table XI)
 
 def mcnr_current(i1, i2, c_load, phase_margin_deg, n, v_t):
-    """Equation (43): (C_c, R_c) from the stage currents."""
+    """Equation (43): Miller(C_c, R_c) from the stage currents."""
     i1, i2, c_load, n, v_t = checked(i1=i1, i2=i2, c_load=c_load, n=n, v_t=v_t)
-    return i1 / i2 * c_load * tangent(phase_margin_deg), n * v_t / i2
+    return Miller(i1 / i2 * c_load * tangent(phase_margin_deg), n * v_t / i2)
 
 
 def mcpzc_current(i1, i2, c_load, c_a, phase_margin_deg, n, v_t):
-    """Equation (44): (C_c, R_c), with the tan(Phi)/2 of the calculation script (Appendix A)."""
+    """Equation (44): Miller(C_c, R_c), with the tan(Phi)/2 of the calculation script (Appendix A)."""
     i1, i2, c_load, c_a, n, v_t = checked(i1=i1, i2=i2, c_load=c_load, c_a=c_a, n=n, v_t=v_t)
     tan = tangent(phase_margin_deg)
     ratio = i1 / i2
     cc = ratio * tan / 2 * (1 + math.sqrt(1 + 4 * c_load / (c_a * ratio * tan))) * c_a
-    return cc, (c_load + cc) * n * v_t / (i2 * cc)
+    return Miller(cc, (c_load + cc) * n * v_t / (i2 * cc))
 
 
 def vbc_current(i1, i2, c_load, c_a, phase_margin_deg, n, v_t):
-    """Equation (45): (C_c, g_mVB)."""
+    """Equation (45): Buffered(C_c, g_mVB)."""
     i1, i2, c_load, c_a, n, v_t = checked(i1=i1, i2=i2, c_load=c_load, c_a=c_a, n=n, v_t=v_t)
     cc = math.sqrt(i1 / i2 * c_load * c_a * tangent(phase_margin_deg))
-    return cc, i2 / (n * v_t) * cc / c_load
+    return Buffered(cc, i2 / (n * v_t) * cc / c_load)
 
 
 def cbc_current(i1, i2, c_load, c_ac, r_o1, phase_margin_deg, n, v_t):
-    """Equation (46): (C_c, g_mCB), with the second C_c term outside the square root (Appendix A)."""
+    """Equation (46): Buffered(C_c, g_mCB), with the second C_c term outside the square root (Appendix A)."""
     i1, i2, c_load, c_ac, r_o1, n, v_t = checked(i1=i1, i2=i2, c_load=c_load, c_ac=c_ac, r_o1=r_o1, n=n, v_t=v_t)
     ratio = gbw_ratio(phase_margin_deg)
     cc = math.sqrt(i1 / i2 / ratio * c_load * c_ac) - c_load * n * v_t / (2 * i2 * r_o1)
     if cc <= 0:
         raise EquationError(f"CBC gives C_c = {cc:.4g} F: C_L n v_t / (2 I_2 r_o1) exceeds the square-root term")
-    return cc, tangent(phase_margin_deg) / ratio * i1 / (n * v_t)
+    return Buffered(cc, tangent(phase_margin_deg) / ratio * i1 / (n * v_t))
 
 
 # Bandwidth and figures of merit (Section 5.3)

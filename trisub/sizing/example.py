@@ -135,14 +135,14 @@ def bounds(function, values):
 
 
 def transconductance_form(gm1, gm2, point):
-    """C_c and the second value of each scheme from Table X."""
+    """Each scheme's Miller or Buffered result from Table X."""
     load_c, phase, c_a, r_o1 = (point[name] for name in ("c_load", "phase_margin", "c_a", "r_o1"))
     return {"mcnr": equations.mcnr(gm1, gm2, load_c, phase), "mcpzc": equations.mcpzc(gm1, gm2, load_c, c_a, phase),
             "vbc": equations.vbc(gm1, gm2, load_c, c_a, phase), "cbc": equations.cbc(gm1, gm2, load_c, c_a, r_o1, phase)}
 
 
 def current_form(i1, i2, point):
-    """C_c and the second value of each scheme from Table XI."""
+    """Each scheme's Miller or Buffered result from Table XI."""
     load_c, phase, c_a, r_o1, n, v_t = (point[name] for name in ("c_load", "phase_margin", "c_a", "r_o1", "n", "v_t"))
     return {"mcnr": equations.mcnr_current(i1, i2, load_c, phase, n, v_t),
             "mcpzc": equations.mcpzc_current(i1, i2, load_c, c_a, phase, n, v_t),
@@ -169,8 +169,8 @@ def compare(example):
         branch_gm = gm9 if output_class == "A" else (gm9 + gm10) / 2
         i2 = equations.second_stage_current(branch_gm * n * v_t, output_class)
         forms = {"transconductance": transconductance_form(gm1, gm2, values), "current": current_form(gm1 * n * v_t, i2, values)}
-        return {(form, scheme, key): result for form, schemes in forms.items() for scheme, results in schemes.items()
-                for key, result in zip(COMPENSATION[scheme], results)}
+        return {(form, scheme, key): getattr(network, key) for form, schemes in forms.items()
+                for scheme, network in schemes.items() for key in COMPENSATION[scheme]}
 
     simulated = [example["operating_point"][name] for name in ("gm1", "gm9", "gm10", "c_a", "r_o1")]
     for output_class in CLASSES:
@@ -186,9 +186,9 @@ def compare(example):
     ratio = currents["i_1"] / currents["i_branch"]
     for output_class in CLASSES:
         i2 = equations.second_stage_current(currents["i_branch"], output_class)
-        for scheme, (cc, other) in current_form(currents["i_1"], i2, point).items():
-            gbw = equations.gbw(gm1, cc)
-            buffer_gm = other if scheme in ("vbc", "cbc") else 0
+        for scheme, network in current_form(currents["i_1"], i2, point).items():
+            gbw = equations.gbw(gm1, network.cc)
+            buffer_gm = network.gm_buffer if isinstance(network, equations.Buffered) else 0
             expression = {
                 "mcnr": lambda: equations.fom_mcnr(ratio, phase, output_class),
                 "mcpzc": lambda: equations.fom_mcpzc(ratio, load_c, c_a, phase, output_class),
