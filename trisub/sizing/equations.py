@@ -128,16 +128,17 @@ def vbc(gm1, gm2, c_load, c_a, phase_margin_deg):
     return Buffered(cc, gm2 * cc / c_load)
 
 
-def cbc(gm1, gm2, c_load, c_ac, r_o1, phase_margin_deg):
+def cbc(gm1, gm2, c_load, c_a, r_o1, phase_margin_deg):
     """Current-buffer compensation, equation (42): Buffered(C_c, g_mCB).
 
     The term C_L / (2 g_m2 r_o1) is subtracted outside the square root, as in the thesis's
     calculation script (Appendix A). The text of Table X puts it inside, and only the
-    script reproduces Table XV.
+    script reproduces Table XV. Table X writes the node capacitance as C_AC, which
+    equation (47) makes equal to C_A.
     """
-    gm1, gm2, c_load, c_ac, r_o1 = checked(gm1=gm1, gm2=gm2, c_load=c_load, c_ac=c_ac, r_o1=r_o1)
+    gm1, gm2, c_load, c_a, r_o1 = checked(gm1=gm1, gm2=gm2, c_load=c_load, c_a=c_a, r_o1=r_o1)
     ratio = gbw_ratio(phase_margin_deg)
-    cc = math.sqrt(gm1 / gm2 / ratio * c_load * c_ac) - c_load / (2 * gm2 * r_o1)
+    cc = math.sqrt(gm1 / gm2 / ratio * c_load * c_a) - c_load / (2 * gm2 * r_o1)
     if cc <= 0:
         raise EquationError(f"CBC gives C_c = {cc:.4g} F: C_L / (2 g_m2 r_o1) exceeds the square-root term")
     return Buffered(cc, tangent(phase_margin_deg) / ratio * gm1)
@@ -167,11 +168,11 @@ def vbc_current(i1, i2, c_load, c_a, phase_margin_deg, n, v_t):
     return Buffered(cc, i2 / (n * v_t) * cc / c_load)
 
 
-def cbc_current(i1, i2, c_load, c_ac, r_o1, phase_margin_deg, n, v_t):
+def cbc_current(i1, i2, c_load, c_a, r_o1, phase_margin_deg, n, v_t):
     """Equation (46): Buffered(C_c, g_mCB), with the second C_c term outside the square root (Appendix A)."""
-    i1, i2, c_load, c_ac, r_o1, n, v_t = checked(i1=i1, i2=i2, c_load=c_load, c_ac=c_ac, r_o1=r_o1, n=n, v_t=v_t)
+    i1, i2, c_load, c_a, r_o1, n, v_t = checked(i1=i1, i2=i2, c_load=c_load, c_a=c_a, r_o1=r_o1, n=n, v_t=v_t)
     ratio = gbw_ratio(phase_margin_deg)
-    cc = math.sqrt(i1 / i2 / ratio * c_load * c_ac) - c_load * n * v_t / (2 * i2 * r_o1)
+    cc = math.sqrt(i1 / i2 / ratio * c_load * c_a) - c_load * n * v_t / (2 * i2 * r_o1)
     if cc <= 0:
         raise EquationError(f"CBC gives C_c = {cc:.4g} F: C_L n v_t / (2 I_2 r_o1) exceeds the square-root term")
     return Buffered(cc, tangent(phase_margin_deg) / ratio * i1 / (n * v_t))
