@@ -256,9 +256,9 @@ def fom_vbc(ratio, c_load, c_a, phase_margin_deg, output_class):
     return math.sqrt(ratio * alpha / tan * c_load / c_a) / (ratio + 1 + math.sqrt(ratio * alpha * c_a / c_load * tan)) / (2 * math.pi)
 
 
-def fom_cbc(ratio, c_load, c_ac, phase_margin_deg, output_class):
-    """Equation (60). Like the thesis's expression it leaves out the r_o1 term of C_c."""
-    ratio, c_load, c_ac = checked(ratio=ratio, c_load=c_load, c_ac=c_ac)
+def fom_cbc(ratio, c_load, c_a, phase_margin_deg, output_class):
+    """Equation (60), whose C_AC is C_A. Like the thesis's expression it leaves out the r_o1 term of C_c."""
+    ratio, c_load, c_a = checked(ratio=ratio, c_load=c_load, c_a=c_a)
     alpha = alpha_of(output_class)
     gain = gbw_ratio(phase_margin_deg)
-    return math.sqrt(ratio * alpha * gain * c_load / c_ac) / (ratio * (1 + tangent(phase_margin_deg) / gain) + 1) / (2 * math.pi)
+    return math.sqrt(ratio * alpha * gain * c_load / c_a) / (ratio * (1 + tangent(phase_margin_deg) / gain) + 1) / (2 * math.pi)
