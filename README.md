@@ -18,6 +18,43 @@ Each command creates the virtual environment `.venv` on first use and installs t
 
 Sign-off prints a verdict on its last line. Only a last line of `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is the verdict to expect today, because the layouts of the core and the top level and most of their benches are not built yet.
 
+## Working on the design
+
+A clean clone has nothing in `build/`. Take the first steps in this order, because each one reads what the one before it wrote:
+
+1. Run `make tables` to build the gm/ID tables into `build/tables/`. They are built again only when the table code or the virtual environment changes.
+2. Change the targets in `design/ota.toml` if you need to, and run `make size`. The sizer rewrites committed files (see Outputs). Commit them together after every sizing run, because CI runs the sizer again and fails when its output differs from them.
+3. Run `make netlist` to netlist the cells and benches. `trisub bench` and `trisub sweep` read these netlists, so run it again after every change to a schematic.
+4. Run `make layout` and `make check-layout` for the GDS of `ota_mirrors` and its common-centroid check. DRC is a sign-off check, and `trisub layout` does not run it. While you design, run it on its own:
+
+       signoff run signoff/ota.toml --only drc
+
+5. Run `make signoff` for the whole sign-off, and read its verdict as described below.
+
+To look at one bench at one corner without sign-off, run for example `trisub bench op --corner ss85_1v08` after `make netlist`. The bench runs on the schematic netlist unless you give `--netlist`, for example `build/extracted/ota_mirrors.spice` after `signoff extract signoff/ota.toml ota_mirrors`.
+
+Every bad input to a `trisub` command ends the command with one line that begins with `error:` and exit status 1.
+
+## Sign-off verdicts
+
+Besides `SIGNOFF PASS` and `SIGNOFF OPEN` (Quick start), a run can end with one of these verdicts:
+
+| Last line | Exit status | Meaning |
+|---|---|---|
+| `SIGNOFF FAIL` | 1 | At least one check failed that is not on the pending list `signoff/pending`. A check that cannot run (a missing file, a crash, a time-out, a report that cannot be read) fails too. |
+| `SIGNOFF ERROR` | 2 | The configuration `signoff/ota.toml`, or a file that it includes, cannot be read, so nothing was judged. The reason follows the verdict on the same line. |
+| `SIGNOFF PARTIAL` | 0 | `--only` left checks out, as in the DRC run above, so the design is not signed off. |
+
+The run prints one line for each check (`PASS`, `FAIL`, `OPEN` or `N/A`), and under it a `fail` line for each failing item with its reason, followed by `[open: ...]` with the reason from `signoff/pending` when the item is listed there. `note:` lines say what a check left out or estimated. Add `-v` to print the items that passed too. The same reasons are kept in `build/signoff/ota/`, which every run empties first:
+
+| File | Contents |
+|---|---|
+| `build/signoff/ota/report.json` | the verdict, the main figures, and for each check its status, time, notes and items, each item with its status, its text and, where it is listed, its pending reason |
+| `build/signoff/ota/spec/table.md` | the specification table: each row with its limit, worst value, unit, the corner of the worst value, least and greatest value and status (such as met on the schematic, not measured, or missed for a stretch row) |
+| `build/signoff/ota/spec/values.csv` | every value of every row at every corner, with the netlist it came from (schematic or layout) |
+| `build/signoff/ota/spec/BENCH/CORNER/` | the deck, cell netlist and ngspice log of each bench run |
+| `build/signoff/ota/faults/NAME/` | the patch, build and run logs of each planted fault, and the faulted run's own report |
+
 ## The trisub command
 
 The package installs the command `trisub`, which takes one subcommand:
@@ -34,29 +71,43 @@ The package installs the command `trisub`, which takes one subcommand:
 | `trisub tables` | builds the gm/ID tables of the three devices at every corner into `build/tables` |
 | `trisub compensation` | compares the compensation equations with the thesis's worked example (`--example FILE`), or the small-signal prediction with ngspice at a design point (`--check FILE`). `--out FILE` writes the record to a file |
 
-`trisub size` reads the gm/ID tables, so build them first with `trisub tables` (`make size` does this for you). The sizer rewrites committed files. Commit them together after every sizing run, because CI runs the sizer again and fails when its output differs from them.
-
-DRC is a sign-off check, and `trisub layout` does not run it. While you design, run it on its own:
-
-    signoff run signoff/ota.toml --only drc
-
 ## Outputs
+
+Generated files go to `build/` and are never committed. Every command writes its own part:
 
 | Output | File |
 |---|---|
-| sizes of `ota_mirrors` and `ota_core`, from `trisub size` | `design/ota_mirrors.toml`, `design/ota_core.toml` |
-| schematics of `ota_mirrors`, `ota_core` and `ota` | `xschem/ota_mirrors.sch`, `xschem/ota_core.sch`, `xschem/ota.sch` |
-| symbols of `ota_core` and `ota` (the symbol of `ota_mirrors` is committed as it stands and not rewritten) | `xschem/ota_core.sym`, `xschem/ota.sym` |
-| sizing report | `doc/sizing.rst` |
-| schematic netlists of the three cells | `build/netlist/ota_mirrors.spice`, `build/netlist/ota_core.spice`, `build/netlist/ota.spice` |
-| bench decks | `build/benches/NAME.spice` |
-| GDS of `ota_mirrors` | `build/layout/ota_mirrors.gds` |
+| schematic netlists of the three cells, from `trisub netlist` | `build/netlist/ota_mirrors.spice`, `build/netlist/ota_core.spice`, `build/netlist/ota.spice` |
+| bench decks, from `trisub netlist` | `build/benches/NAME.spice` |
+| run folders of `trisub bench` (deck, cell netlist, ngspice log) | `build/bench/NAME/CORNER/` |
+| working files of `trisub size`: the design tables, schematics and netlists of the current pass, the operating-point run of each corner and the characterisation of the MIM capacitor and the poly resistor | `build/sizing/` |
+| AC decks of `trisub compensation --check` | `build/sizing/linear/NAME/` |
+| run folders of `trisub sweep` | `build/sweep/` |
+| Magic script, cells and GDS of `ota_mirrors`, from `trisub layout` | `build/layout/` (`ota_mirrors.tcl`, the `.mag` cells, `ota_mirrors.gds`) |
 | extracted netlist, from `signoff extract signoff/ota.toml ota_mirrors` | `build/extracted/ota_mirrors.spice` |
 | extracted netlist that a sign-off run simulates | `build/signoff/ota/netlists/ota_mirrors.spice` |
-| sign-off report (verdict, figures, checks and their items) | `build/signoff/ota/report.json` |
-| gm/ID tables | `build/tables/` |
+| sign-off report, specification table and logs | `build/signoff/ota/` (see Sign-off verdicts) |
+| gm/ID tables, and the decks and logs that built them | `build/tables/`, `build/tables/runs/CORNER/` |
+| timing runs of `trisub tables --benchmark` | `build/benchmark/` |
 
-Generated files go to `build/`. The sizes, schematics and symbols that `trisub size` writes are committed, as are the records in `doc/` that a tool writes, such as the sizing report and the sweep record of `trisub sweep --write`.
+These committed files are rewritten by a command. Run the command again after a change that moves them, and commit its output with the change:
+
+| Committed file | Rewritten by |
+|---|---|
+| `design/ota_mirrors.toml`, `design/ota_core.toml` (sizes) | `trisub size` |
+| `xschem/ota_mirrors.sch`, `xschem/ota_core.sch`, `xschem/ota.sch` (schematics) | `trisub size`, `trisub schematic` |
+| `xschem/ota_core.sym`, `xschem/ota.sym` (the symbol of `ota_mirrors` is committed as it stands and not rewritten) | `trisub size`, `trisub schematic` |
+| `xschem/benches/mirror.sch` (its four range lines) | `trisub size` |
+| `doc/sizing.rst` (sizing report) | `trisub size` |
+| `doc/mirrors_sweep.txt` | `trisub sweep --write` |
+| `doc/tables_nfet_01v8_lvt.png`, `doc/tables_pfet_01v8_lvt.png`, `doc/tables_nfet_03v3_nvt.png` | `trisub tables --plot` |
+| `doc/tables_summary.txt` | `trisub tables --summary` |
+| `doc/tables_benchmark.txt` | `trisub tables --benchmark` |
+| `tests/cases/tables/` (test slice of the gm/ID tables) | `trisub tables --slice` |
+| `doc/equations_example.txt` | `trisub compensation --example tests/fixtures/thesis_worked_example.toml --out doc/equations_example.txt` |
+| `doc/equations_check.txt` | `trisub compensation --check tests/cases/prediction/design_point.toml --out doc/equations_check.txt` |
+
+Each generated record in `doc/` names the command that wrote it.
 
 ## Tools
 
@@ -76,26 +127,31 @@ xschem writes no netlist until the folder `$HOME/.xschem` exists, so `trisub net
 
 ## Make targets
 
-| Target | Result |
-|---|---|
-| `size` | the gm/ID tables, then `trisub size`, which rewrites the sizes, schematics, symbols and `doc/sizing.rst` |
-| `schematic` | rewrites the schematics of the three cells and the symbols of `ota_core` and `ota` from the sizes |
-| `netlist` | xschem netlists of the cells and benches in `build/netlist/` and `build/benches/` |
-| `layout` | the Magic script and GDS of `ota_mirrors` in `build/layout/` |
-| `check-layout` | the common-centroid and dummy check on the GDS |
-| `tables` | the gm/ID tables in `build/tables/` |
-| `sweep` | the DC sweep of the mirror network at tt for the design note |
-| `signoff` | netlists, layout and layout check, then `signoff run signoff/ota.toml` |
-| `test` | netlists, layout and gm/ID tables, then the pytest suite |
+Every target creates `.venv` first if it is missing. `make` with no target runs `netlist`, `layout` and `check-layout`.
+
+| Target | Runs first | Result |
+|---|---|---|
+| `tables` | | the gm/ID tables in `build/tables/`, built again only when the table code or the virtual environment changes |
+| `size` | `tables` | `trisub size`, which rewrites the sizes, schematics, symbols, the mirror bench's ranges and `doc/sizing.rst` |
+| `schematic` | | rewrites the schematics of the three cells and the symbols of `ota_core` and `ota` from the sizes |
+| `netlist` | | xschem netlists of the cells and benches in `build/netlist/` and `build/benches/` |
+| `layout` | | the Magic script and GDS of `ota_mirrors` in `build/layout/` |
+| `check-layout` | `layout` | the common-centroid and dummy check on the GDS |
+| `sweep` | | the DC sweep of the mirror network at tt for the design note. It reads `build/netlist/` and `build/benches/`, so run `make netlist` before it |
+| `signoff` | `netlist`, `layout`, `check-layout` | `signoff run signoff/ota.toml` |
+| `test` | `netlist`, `layout`, `tables` | the pytest suite |
+| `characterise`, `datasheet` | | not built yet. Each prints a line and exits with status 1 |
+| `clean` | | removes `build/` |
 
 ## Documents
 
-| Document | Contents |
-|---|---|
-| `doc/mirrors.rst` | design note of the mirror network: current plan, hand calculation, sizes, compliance ranges and sweep results |
-| `doc/tables.rst` | the gm/ID tables: what they hold, how to build them and look a value up, accuracy and benchmark |
-| `doc/core.rst` | design note of the core and the sizer: the rules, the results against the plan's stand-in, the top cascode's headroom, the hand-over and the tail fault |
-| `doc/sizing.rst` | the sizing report that `trisub size` writes: targets, passes, device sizes, compensation, prediction and operating point at every corner, and the misses |
-| `doc/equations.rst` | the compensation equations, the thesis's worked example beside them, and the small-signal prediction against ngspice |
-| `doc/design_review.rst` | the review findings and the test or run that covers each |
-| `signoff/pending` | every row, cell, bench and fault of the specification that is not built or not met yet |
+| Document | File | Contents |
+|---|---|---|
+| Mirror network | `doc/mirrors.rst` | design note of the mirror network: current plan, hand calculation, sizes, compliance ranges and sweep results |
+| Requirements on the core | `doc/core_requirements.rst` | the rules that the first mirror network set for the core |
+| Core and sizer design note | `doc/core.rst` | how the core is sized, the results against the plan's stand-in, the top cascode's headroom, the hand-over and the tail fault |
+| Sizing report | `doc/sizing.rst` | written by `trisub size`: targets, passes, device sizes, compensation, prediction and operating point at every corner, and the misses |
+| gm/ID tables | `doc/tables.rst` | what the tables hold, how to build them and look a value up, accuracy and benchmark |
+| Compensation equations and the small-signal prediction | `doc/equations.rst` | the compensation equations, the thesis's worked example beside them, and the small-signal prediction against ngspice |
+| Design review | `doc/design_review.rst` | the review findings and the test or run that covers each |
+| | `signoff/pending` | every row, cell, bench and fault of the specification that is not built or not met yet |
