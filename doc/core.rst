@@ -1,7 +1,9 @@
 Core and sizer design note
 ==========================
 
-The core is a complementary folded cascode with a class-AB quasi-floating-gate output stage and MCPZC compensation. ``trisub size`` sizes it from ``design/ota.toml`` together with the units of the mirror network, and writes ``design/ota_core.toml``, ``design/ota_mirrors.toml``, the schematics and the generated report ``doc/sizing.rst``. Every figure on this page comes from ``trisub size`` at commit b640148 unless another run is named, and the sizes below are those that the run wrote.
+The core is a complementary folded cascode with a class-AB quasi-floating-gate output stage and MCPZC compensation. You size it with ``make size``, which builds the gm/ID tables if they are missing or out of date and then runs ``trisub size``. The sizer sizes the core together with the units of the mirror network from the targets in ``design/ota.toml``, and rewrites ``design/ota_core.toml``, ``design/ota_mirrors.toml``, the schematics and the Sizing report. Commit these files together after every run.
+
+Every figure on this page comes from ``trisub size`` at commit b640148 unless another run is named, and the sizes below are those that the run wrote. Labels such as O1 and F3 are findings of the Design review, and the section Review findings at the end of this page says what each one means.
 
 Sizing flow
 -----------
@@ -13,7 +15,14 @@ Each pass of the sizer does the following:
 3. It runs the follower at VDD/2 at the 15 corners and the four crossings, one ngspice process a corner, and reads every device's bias, gm, gds and capacitances.
 4. It sizes C_QFG, solves C_c and R_c over every corner and crossing, and corrects the switch rule by the measured headroom of MTP.
 
-The loop stops when no finger count changes and C_A and C_c move by less than 1 %, and a loop that has not converged after 10 passes is an error that prints its history. The run at b640148 converged in 5 passes.
+The loop stops when no finger count changes and C_A and C_c move by less than 1 %. A loop that has not converged after 10 passes is an error that prints its history. The run at b640148 converged in 5 passes.
+
+While the loop runs, the sizer prints a line for each pass with C_A, C_QFG, C_c, R_c and the worst phase margin. The committed files are written only once the sizes have converged. The sizer then prints a line for every check that misses at a corner, in the form ``miss at CORNER: CHECK VALUE against LIMIT``, and you find the same misses with the checks and predictions in the Sizing report (section Misses).
+
+Sizing rules
+------------
+
+The sizer applies these rules to the groups of the core. The results are those of the run at b640148.
 
 .. list-table::
    :header-rows: 1
@@ -55,12 +64,14 @@ The loop stops when no finger count changes and C_A and C_c move by less than 1 
      - the least C_c whose worst predicted phase margin over the corners and crossings is 60 deg, R_c by the MCPZC cancellation rule at tt
      - 3.27 pF (40.28 um square), 0.44 MOhm (59.75 um of 0.35 um poly)
 
-MSW takes L = 2 um and sits in its own n-well at vdd, outside the pair's well, while MSR takes the pair's L of 8 um, so the two do not share one L. In the mirror network the sizer takes three units from the core and keeps every copy ratio and row. The V_SW replica MSR takes one finger of the PMOS pair's unit (5/8), so V_SW follows the pair's V_SG. The V_CP diode MB7 takes the cascodes' width at L = 20 um, and its stack MB7T1 and MB7T2 take the top mirror's width at L = 20 um on a unit of their own (Top cascode headroom, below). MSR's bulk stays at vdd while the pair's well sits on its source. The review measured that tying it to its source would raise V_SW by 9 mV to 11 mV (finding M8).
+MSW takes L = 2 um and sits in its own n-well at vdd, outside the pair's well, while MSR takes the pair's L of 8 um, so the two do not share one L.
+
+In the mirror network the sizer takes three units from the core and keeps every copy ratio and row. The V_SW replica MSR takes one finger of the PMOS pair's unit (5/8), so V_SW follows the pair's V_SG. The V_CP diode MB7 takes the cascodes' width at L = 20 um, and its stack MB7T1 and MB7T2 take the top mirror's width at L = 20 um on a unit of their own (see Top cascode headroom). MSR's bulk stays at vdd while the pair's well sits on its source. The review measured that tying it to its source would raise V_SW by 9 mV to 11 mV (finding M8).
 
 Results
 -------
 
-The sizer's own checks and predictions are in ``doc/sizing.rst``. The main figures over the 15 corners are as follows.
+The sizer's own checks and predictions are in the Sizing report. The table gives the main figures over the 15 corners beside those of the hand-sized stand-in of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -87,12 +98,14 @@ The sizer's own checks and predictions are in ``doc/sizing.rst``. The main figur
      - under 0.03 mV
      - not measured
 
-The stand-in's figures are simulations of its benches, while the sizer's phase margin, GBW and slew are predictions from its small-signal model, so the two columns compare a plan with a measurement. The benches that measure the sized core come with the core's next issue.
+Read the two columns as a plan against a measurement. The stand-in's figures are simulations of its benches, while the sizer's phase margin, GBW and slew are predictions from its small-signal model. The benches that measure the sized core come with the core's next issue.
 
 Top cascode headroom
 --------------------
 
-M8 and M8C share V_SG9, and the rule of finding O1 holds V_SG9 at least V_SDsat(M8) + V_SDsat(M8C) + 50 mV, with each saturation voltage the device's own V_SD at 98 % of its saturated line, at its largest current over the input sweep. The rule cannot be held with low-threshold devices at fs27, as finding F3 found with the stand-in: V_SG9 is 19 mV short at fs27_1v20 and 32 mV at fs27_1v08, and 83 mV at the ff85_1v08 crossing. Within V_SG9, the V_CP generator sets how much M8 gets, because M8's V_SD is V_SG of the stack MB7T1 and MB7T2 less V_SG8C. Four configurations were run.
+M8 and M8C share V_SG9. The rule of finding O1 holds V_SG9 at least V_SDsat(M8) + V_SDsat(M8C) + 50 mV, with each saturation voltage the device's own V_SD at 98 % of its saturated line, at its largest current over the input sweep. The rule cannot be held with low-threshold devices at fs27, as finding F3 found with the stand-in. V_SG9 is 19 mV short at fs27_1v20, 32 mV at fs27_1v08 and 83 mV at the ff85_1v08 crossing.
+
+Within V_SG9, the V_CP generator sets how much M8 gets, because M8's V_SD is V_SG of the stack MB7T1 and MB7T2 less V_SG8C. Four configurations were run.
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +126,7 @@ M8 and M8C share V_SG9, and the rule of finding O1 holds V_SG9 at least V_SDsat(
      - the same earlier output without M7C and M8C, at all 19 corners and crossings
      - M8 keeps V_SG9, 0.37 V to 0.76 V, above the 0.24 V to 0.30 V that it needs, but the small-signal gain gm1 r_o1 gm2 r_o2 falls to 83.9 dB at sf27_1v08 and 81.3 dB at the ssm40_1v08 crossing, and the systematic offset reaches 5.9 mV at sf27_1v08.
 
-The cascode is kept, because it holds about 20 dB more gain, and the stack at L = 20 um because it halves the worst shortfall. The shortfalls stand in ``signoff/pending`` as sizer misses until a better V_CP generator or top mirror is found. The no-cascode design would also free the V_CP branch of 25 nA.
+The cascode is kept, because it holds about 20 dB more gain, and the stack at L = 20 um is kept because it halves the worst shortfall. You find the shortfalls in ``signoff/pending`` as sizer misses until a better V_CP generator or top mirror is found. The no-cascode design would also free the V_CP branch of 25 nA.
 
 Hand-over and offset
 --------------------
@@ -123,7 +136,9 @@ The hand-over midpoint moves from 0.40 V (ssm40_1v08) to 0.88 V (ss85_1v32), and
 The tail fault
 --------------
 
-The fault ``tail_four_times_wider`` gives MTP four times its width. Sign-off catches it at sf27_1v08 alone, at 1549.5 nA against 1500 nA (signoff run at b640148). At the other 14 corners the faulted copy draws 750.4 nA to 1347.4 nA at VDD/2. The table gives the split at each corner from the follower's operating point at VDD/2, from a patched copy of the committed tables (currents in nA).
+The fault ``tail_four_times_wider`` gives MTP four times its width. Sign-off catches it at sf27_1v08 alone, at 1549.5 nA against 1500 nA (signoff run at b640148), and the faults check of the sign-off report names the item that caught it. At the other 14 corners the faulted copy draws 750.4 nA to 1347.4 nA at VDD/2.
+
+The table gives the split at each corner from the follower's operating point at VDD/2, from a patched copy of the committed tables (currents in nA).
 
 .. list-table::
    :header-rows: 1
@@ -266,3 +281,36 @@ Caveats
 - C_tail sums the source capacitances of the pair and the switch and MTP's drain. The n-well of the PMOS pair, tied to the tail node, is not in the schematic and so not in C_tail.
 - The op bench reads the output-stage current from M10's operating point, which holds only on the schematic netlist. The layout issue must measure it another way before sign-off runs on the extracted netlist.
 - The input sweep is a 10 V/s ramp in a transient, because a DC sweep settled on solutions with R_c's inner node at about -1e14 V at some points. The ramp's displacement current through the load and C_c is about 0.13 nA.
+
+Review findings
+---------------
+
+The labels on this page are findings of the Design review. The letter gives the part of the review, and the table gives the section of the Design review that holds each finding. M5 and M8 are also device names, and they mean a finding only where the word finding stands before them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Label
+     - Section of the Design review
+     - Finding
+   * - O1
+     - First review (ordinary operation)
+     - Node A sits at VDD - V_SG9, so M8 and M8C share too little voltage, and the sizer must hold V_SG9 above both saturation voltages plus 50 mV.
+   * - F1
+     - Feasibility of the whole OTA
+     - A 1:1 tail mirror fails the THD row, so MSB/MSA is set for equal gm on both sides of the hand-over.
+   * - F3
+     - Feasibility of the whole OTA
+     - The V_SG9 rule of O1 cannot be held at fs27_1v08, so the sizer reports the shortfall and tries a pfet_01v8 top mirror and M9 before it accepts it.
+   * - M5
+     - Review of the mirror network as built
+     - M10 copies V_BN at another V_DS than MB3, so the sizer sizes M10 on its operating-point current.
+   * - M8
+     - Review of the mirror network as built
+     - MSR's bulk sits at vdd while the pair's well sits on its source, and the difference is stated.
+   * - S3
+     - Second review (cases from reading the plan)
+     - The follower's offset steps from the PMOS pair's to the NMOS pair's across the hand-over inside the THD sine, so the sizer computes a limit on the step and estimates its 3 sigma.
+   * - C4
+     - Review of the changed plan
+     - The limit of S3 is computed at each corner's own hand-over midpoint instead of a centred one.
