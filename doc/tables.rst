@@ -1,12 +1,12 @@
 gm/ID tables
 ============
 
-The sizer reads every transistor from gm/ID tables, so that a device is sized at the bias it really has and at the corner that binds it. The tables hold nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at the five process corners of the specification and at the two temperatures of the crossings. They are built by ngspice from the kit's combined library, in the same form and with the same ``.spiceinit`` as every other simulation of the project and as sign-off, so a value read from a table is the value that a fresh operating point of the same finger gives.
+The sizer reads every transistor from gm/ID tables, so that a device is sized at the bias it really has and at the corner that binds it. The tables hold nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at the five process corners of the specification and at the two temperatures of the crossings. They are built by ngspice from the kit's combined library, in the same form and with the same ``.spiceinit`` as every other simulation of the project and as sign-off. A value that you read from a table is therefore the value that a fresh operating point of the same finger gives.
 
 What the tables hold
 --------------------
 
-Each table is one device at one corner and temperature. Every finger is a single instance written as the schematic writes it (W = unit finger, nf = 1, the kit symbol's junction areas), because a device written with nf takes another model bin at the process corners (design review, finding O6). A multi-finger device is the table's finger times its finger count.
+Each table is one device at one corner and temperature. Every finger is a single instance written as the schematic writes it (W = unit finger, nf = 1, the kit symbol's junction areas), because a device written with nf takes another model bin at the process corners (Design review, finding O6). For a multi-finger device, multiply the table's finger by the finger count.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +43,7 @@ Each point holds the device's own operating-point vectors: id, gm, gds, gmbs, cg
 Building the tables
 -------------------
 
-Run ``make tables``, or ``trisub tables`` for a rebuild. One ngspice process runs for each corner. It loads the combined library once with that corner's section, holds all 412 fingers of the three devices in parallel on shared V_GS, V_DS and V_SB sources, and sweeps them in six nested DC analyses. The processes run in parallel, one run folder and one thread each, with ``set ngbehavior=hsa`` in every ``.spiceinit``. Each prints a line as it starts and as it ends (here from a run of ``trisub tables --jobs 2``):
+You build the tables with ``make tables``, which builds them again only when the table code or the virtual environment changes. To rebuild them by hand, or to build a part of them, run ``trisub tables`` with the options below. One ngspice process runs for each corner. It loads the combined library once with that corner's section, holds all 412 fingers of the three devices in parallel on shared V_GS, V_DS and V_SB sources, and sweeps them in six nested DC analyses. The processes run in parallel, one run folder and one thread each, with ``set ngbehavior=hsa`` in every ``.spiceinit``. Each prints a line as it starts and as it ends (here from a run of ``trisub tables --jobs 2``):
 
 .. code-block:: text
 
@@ -72,12 +72,12 @@ The peak memory is ngspice's own figure (the largest program size that its ``rus
    * - ``--slice``
      - writes the small test slice into ``tests/cases/tables``
 
-Each table is a compressed numpy file ``build/tables/DEVICE_CORNER.npz`` (about 40 MB for nfet_01v8_lvt). Besides its axes and data it holds the model file and section, ngspice's version and the ``.spiceinit`` it was built with, and a table built without ``ngbehavior=hsa`` is refused when it is read. The decks and ngspice logs stay in ``build/tables/runs/CORNER``. Tables are never committed. The slice in ``tests/cases/tables`` (nfet_01v8_lvt at tt27, W 1 um, L 1 and 8 um, a coarse grid) is, with the command that made it.
+You get one compressed numpy file ``build/tables/DEVICE_CORNER.npz`` for each table (about 40 MB for nfet_01v8_lvt). Besides its axes and data it holds the model file and section, ngspice's version and the ``.spiceinit`` it was built with. A table built without ``ngbehavior=hsa`` is refused when it is read. The decks and ngspice logs stay in ``build/tables/runs/CORNER``. Tables are never committed, except the slice in ``tests/cases/tables`` (nfet_01v8_lvt at tt27, W 1 um, L 1 and 8 um, a coarse grid), which is committed with the command that made it.
 
 Looking a value up
 ------------------
 
-``trisub.gmid.table.lookup`` returns every quantity of one finger at a device, corner, temperature, L, W, V_DS and V_SB, and either a gm/ID or a V_GS:
+To read a value, call ``trisub.gmid.table.lookup``. You give it a device, corner, temperature, L, W, V_DS and V_SB, and either a gm/ID or a V_GS, and it returns every quantity of one finger:
 
 .. code-block:: python
 
@@ -86,9 +86,9 @@ Looking a value up
    point = table.lookup("nfet_01v8_lvt", "tt", 27, l=8, w=1, vds=0.15, vsb=0.1, gm_id=20)
    print(point.vgs, point["id"], point.id_w, point["gm"], point["gds"], point["vdsat"], point.interpolated_l)
 
-This prints V_GS 0.4942 V, I_D 54.69 nA, I_D/W 54.69 nA/um, gm 1.094 uA/V, gds 20.01 nS, vdsat 72.2 mV and ``False``. The lookup interpolates between the table's V_DS and V_SB values, on a log scale for id, gm, gds and gmbs, and along V_GS in the same way. A gm/ID is found on the strong-inversion side of the curve's maximum. For a table object, ``Table.curve(l, w, vds, vsb)`` gives the whole curve against V_GS, with ``at_gm_id``, ``at_vgs``, ``maximum`` and ``slope_factor``.
+This prints V_GS 0.4942 V, I_D 54.69 nA, I_D/W 54.69 nA/um, gm 1.094 uA/V, gds 20.01 nS, vdsat 72.2 mV and ``False``. The lookup interpolates between the table's V_DS and V_SB values, on a log scale for id, gm, gds and gmbs, and along V_GS in the same way. A gm/ID is found on the strong-inversion side of the curve's maximum. For the whole curve against V_GS, call ``Table.curve(l, w, vds, vsb)`` on a table object, which gives ``at_gm_id``, ``at_vgs``, ``maximum`` and ``slope_factor``.
 
-Anything outside the table is an error, never a clamp:
+Anything outside the table gives an error, never a clamped value:
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +178,7 @@ The summary file gives every length. Note that n is not monotonic in L. nfet_01v
 Points above 1/U_T
 ------------------
 
-A gm/ID above 1/U_T means n < 1, which no device can have. The tables hold no such point for nfet_01v8_lvt or pfet_01v8_lvt at any corner. nfet_03v3_nvt has them at its W = 0.42 um, L = 0.9 um size in deep weak inversion at five corners (9216 of 302400 points at tt27, 12329 at ss85, 6768 at sf27, 11520 at fs27 and 15876 at ssm40, none at ffm40 and ff85). The lookup refuses every such point, so the sizer cannot design on them.
+A gm/ID above 1/U_T means n < 1, which no device can have. The tables hold no such point for nfet_01v8_lvt or pfet_01v8_lvt at any corner. nfet_03v3_nvt has them at its W = 0.42 um, L = 0.9 um size in deep weak inversion at five corners (9216 of 302400 points at tt27, 12329 at ss85, 6768 at sf27, 11520 at fs27 and 15876 at ssm40, none at ffm40 and ff85). The lookup refuses every such point, so neither you nor the sizer can design on them.
 
 Accuracy
 --------
@@ -192,7 +192,7 @@ A 16-finger pfet_01v8_lvt written as the schematic writes it (W = 1 um, nf = 1, 
 Plots
 -----
 
-The plots are generated by ``trisub tables --plot`` at tt27, W = 1 um, V_DS = 0.6 V and V_SB = 0. Note that pfet_01v8_lvt has nearly the same gm/gds at L = 8 um and 20 um (444 and 446 at V_SG = 0.2 V), so the 20 um curve covers the 8 um one.
+Each plot gives gm/ID against I_D/W and gm/gds against gm/ID for every table length at tt27, W = 1 um, V_DS = 0.6 V and V_SB = 0. You draw them again from the built tables with ``trisub tables --plot``. Note that pfet_01v8_lvt has nearly the same gm/gds at L = 8 um and 20 um (444 and 446 at V_SG = 0.2 V), so the 20 um curve covers the 8 um one.
 
 .. image:: tables_nfet_01v8_lvt.png
 
@@ -203,7 +203,7 @@ The plots are generated by ``trisub tables --plot`` at tt27, W = 1 um, V_DS = 0.
 Benchmark
 ---------
 
-``trisub tables --benchmark`` builds the whole set with one worker a core and with two workers, then times five single operating points, each in its own ngspice process with its own model load. It writes ``doc/tables_benchmark.txt``. The recorded run, on this 8-core machine, gave these figures:
+``trisub tables --benchmark`` builds the whole set with one worker a core and with two workers, then times five single operating points, each in its own ngspice process with its own model load. It writes ``doc/tables_benchmark.txt``. The recorded run, on a machine with 8 cores, gave these figures:
 
 .. list-table::
    :header-rows: 1
