@@ -1,7 +1,7 @@
 Compensation equations and the small-signal prediction
 ======================================================
 
-The sizer takes the OTA's compensation from the formulas of "Design of Low Power Sub-Threshold Two-Stage CMOS OTAs Using Different Compensation Techniques" and checks it with a small-signal model of the whole amplifier. The formulas live in ``trisub/sizing/equations.py`` as plain functions with SI units and phase margins in degrees. The model lives in ``trisub/sizing/prediction.py``. Both refuse a value of zero, a negative value, a value that is not a number and a phase margin outside 0 to 90 degrees with an ``EquationError`` or a ``PredictionError``, so a bad input never turns into a nan or a silent number.
+The sizer takes the OTA's compensation from the formulas of "Design of Low Power Sub-Threshold Two-Stage CMOS OTAs Using Different Compensation Techniques" and checks it with a small-signal model of the whole amplifier. You call the formulas from ``trisub/sizing/equations.py``, as plain functions that take SI units and phase margins in degrees, and the model from ``trisub/sizing/prediction.py``. Both refuse a value of zero, a negative value, a value that is not a number and a phase margin outside 0 to 90 degrees with an ``EquationError`` or a ``PredictionError``, so a bad input never turns into a nan or a silent number.
 
 The formulas
 ------------
@@ -32,16 +32,16 @@ Each compensation scheme has a transconductance form, written with g_m1 and g_m2
      - Section 4.2, equations (42) and (46)
    * - ``first_stage_capacitance``
      - C_A = C_db6 + C_db8 + C_gg9, plus C_QFG in series with the QFG node where given
-     - Section 4.2, equation (47), and design review finding O3
+     - Section 4.2, equation (47), and Design review, finding O3
    * - ``first_stage_resistance``
      - r_o1 = 1/g_ds8
      - Section 4.2, equation (36)
    * - ``second_stage_gm``
      - g_m9, or g_m9 + k g_m10
-     - Section 4.2, and design review finding O3
+     - Section 4.2, and Design review, finding O3
    * - ``qfg_divider``
      - k = C_QFG / (C_QFG + C_QFGnode)
-     - design review finding O3
+     - Design review, finding O3
    * - ``gbw``
      - GBW = g_m1 / (2 pi C_c) in Hz
      - Section 5.3, equation (48)
@@ -62,11 +62,11 @@ The class-AB stage of this design drives M10's gate through C_QFG, which forms a
 The worked example
 ------------------
 
-The thesis sizes its class-A and class-AB amplifiers from the operating point of its Table XIV (C_L 40 pF, Phi 60 degrees, g_m1 3.97 uA/V, g_m9 24.14 uA/V, g_m10 24.90 uA/V, C_A 323 fF, r_o1 146 MOhm, n 1.5, v_t 26 mV) and prints the results in Table XV (Section 5.2) and Table XVII (Section 5.3). ``tests/fixtures/thesis_worked_example.toml`` holds these values as printed, with Table XII's design currents and the simulated figures of Table XIX (Section 5.4). Run::
+The thesis sizes its class-A and class-AB amplifiers from the operating point of its Table XIV (C_L 40 pF, Phi 60 degrees, g_m1 3.97 uA/V, g_m9 24.14 uA/V, g_m10 24.90 uA/V, C_A 323 fF, r_o1 146 MOhm, n 1.5, v_t 26 mV) and prints the results in Table XV (Section 5.2) and Table XVII (Section 5.3). ``tests/fixtures/thesis_worked_example.toml`` holds these values as printed, with Table XII's design currents and the simulated figures of Table XIX (Section 5.4). To compare every value, run::
 
    trisub compensation --example tests/fixtures/thesis_worked_example.toml
 
-to compare every value. The record of that run is ``doc/equations_example.txt``. A computed value agrees when it lies within half a unit of the table's last printed digit. Table XIV's transconductances, C_A and r_o1 come from a simulation and are themselves rounded, so Table XV is computed over the whole rounding range of those five inputs. C_L, Phi, n and v_t are design constants and are taken as written. Table XVII follows from Table XII's design currents (I_1 150 nA, 1000 nA in the output branch) as written, as the thesis's script in Appendix E does.
+You get one line for each value, with its source table, class, scheme and form, the thesis's figure, the computed value or range, the difference and whether it lies within rounding. The record of that run is ``doc/equations_example.txt``, and you write it again by adding ``--out doc/equations_example.txt``. A computed value agrees when it lies within half a unit of the table's last printed digit. Table XIV's transconductances, C_A and r_o1 come from a simulation and are themselves rounded, so Table XV is computed over the whole rounding range of those five inputs. C_L, Phi, n and v_t are design constants and are taken as written. Table XVII follows from Table XII's design currents (I_1 150 nA, 1000 nA in the output branch) as written, as the thesis's script in Appendix E does.
 
 The current form of Table XV needs currents that the thesis does not give. The comparison takes the currents at which Table XIV's n and v_t give its transconductances. M9 and M10 carry one current while their printed transconductances differ by 3 %, so the output branch is taken at their mean.
 
@@ -263,7 +263,7 @@ The FOM_L of equation (54) has no theoretical value in the thesis. It is compare
 The prediction
 --------------
 
-The formulas assume that the second pole lies far above the unity-gain frequency. In this design it does not (design review, finding R3), so the sizer predicts gain, bandwidth and phase margin from a linear model of the whole amplifier instead. The model is a network of four nodes:
+The formulas assume that the second pole lies far above the unity-gain frequency. In this design it does not (Design review, finding R3), so the sizer predicts gain, bandwidth and phase margin from a linear model of the whole amplifier instead. The model is a network of four nodes:
 
 .. list-table::
    :header-rows: 1
@@ -289,17 +289,17 @@ Give g_m2 with the QFG divider and C_A with C_QFG in series with the QFG node. A
    * - ``gain``
      - the DC gain, from the network at s = 0
    * - ``gbw_hz``
-     - |A(f)| f at 1 kHz, the ac bench's definition. The slope there must lie within 1 dB of -20 dB per decade, or the prediction is refused.
+     - \|A(f)\| f at 1 kHz, the ac bench's definition. The slope there must lie within 1 dB of -20 dB per decade, or the prediction is refused.
    * - ``ugf_hz``
-     - the first frequency at which |A| falls through 1
+     - the first frequency at which \|A\| falls through 1
    * - ``pm_deg``
      - 180 degrees plus the phase at ``ugf_hz``, unwrapped from DC
    * - ``poles_hz``, ``zeros_hz``
      - the roots of the network, from its matrices
 
-``solve`` finds the least drawn C_c, with R_c = (C_L + C_c) / (g_m2 C_c) at the nominal stage, whose worst phase margin over the stages given meets a target. It walks a fixed grid of C_c from 1 fF to 1 nF and bisects the first step that meets the target. A target that no C_c on the grid reaches is refused with the best margin found. This is how the sizer will hold its worst corner at the target with each corner's own passives (design review, finding R2).
+``solve`` finds the least drawn C_c, with R_c = (C_L + C_c) / (g_m2 C_c) at the nominal stage, whose worst phase margin over the stages given meets a target. It walks a fixed grid of C_c from 1 fF to 1 nF and bisects the first step that meets the target. A target that no C_c on the grid reaches is refused with the best margin found. This is how the sizer holds its worst corner at the target with each corner's own passives (Design review, finding R2).
 
-The model was compared with a second simulation, an ngspice AC deck of the same network built from ideal controlled sources, resistors and capacitors (``trisub/sizing/linear_deck.py``). Ideal elements belong only in this test deck. At a point with values of this design (``tests/cases/prediction/design_point.toml``: g_m1 2.5 uA/V, g_m2 16 uA/V, C_A 0.3 pF, C_L 10 pF, r_o1 1 GOhm, r_o2 30 MOhm, a mirror pole at 1 MHz, and C_c and R_c from the MCPZC formula at 60 degrees), ``trisub compensation --check tests/cases/prediction/design_point.toml`` gave:
+To check the model against a second simulation, run ``trisub compensation --check FILE`` on a design point. It builds an ngspice AC deck of the same network from ideal controlled sources, resistors and capacitors (``trisub/sizing/linear_deck.py``), runs it under ``build/sizing/linear``, and ends with an error when the two disagree beyond the limits below. Ideal elements belong only in this test deck. At a point with values of this design (``tests/cases/prediction/design_point.toml``: g_m1 2.5 uA/V, g_m2 16 uA/V, C_A 0.3 pF, C_L 10 pF, r_o1 1 GOhm, r_o2 30 MOhm, a mirror pole at 1 MHz, and C_c and R_c from the MCPZC formula at 60 degrees), ``trisub compensation --check tests/cases/prediction/design_point.toml`` gave:
 
 .. list-table::
    :header-rows: 1
@@ -314,7 +314,7 @@ The model was compared with a second simulation, an ngspice AC deck of the same 
      - 121.5836 dB
      - +0.0003 %
      -
-   * - GBW, |A(f)| f at 1 kHz
+   * - GBW, \|A(f)\| f at 1 kHz
      - 420.656 kHz
      - 420.656 kHz
      - -0.00001 %
@@ -330,8 +330,8 @@ The model was compared with a second simulation, an ngspice AC deck of the same 
      - +0.00001 deg
      - 0.5 deg
 
-The record of that run is ``doc/equations_check.txt``. ``tests/test_linear_deck.py`` repeats the comparison at the same point, without the mirror pole and with scaled passives, and shows that a model whose mirror loses its zero at twice the mirror pole fails it.
+The record of that run is ``doc/equations_check.txt``, written with ``--out``. ``tests/test_linear_deck.py`` repeats the comparison at the same point, without the mirror pole and with scaled passives, and shows that a model whose mirror loses its zero at twice the mirror pole fails it.
 
 The same run shows why the formulas alone are not enough. The MCPZC formula's 60 degrees become 54.2 degrees in the full model, because R_c C_A puts a third pole at 731 kHz, close to the unity-gain frequency, and the mirror adds its own pole. The two-pole hand formula, which leaves both out, gives 82 degrees, and equation (48) gives 422 kHz against a unity-gain crossing at 361 kHz. The solver reaches 60 degrees with C_c = 1.094 pF and R_c = 634 kOhm.
 
-Where the poles are far apart, the model agrees with the two-pole hand formula (equations (33) to (35), with the fuller form of the second pole, g_m2 C_c / (C_A C_L + C_c (C_A + C_L))). ``tests/test_prediction.py`` holds the two within 1 % in unity-gain frequency and 0.5 degrees in phase margin at such a point, and applies two deliberate bugs to a copy of the model, a zero moved to the other half-plane and the output pole left out, each of which must fail that comparison. It also reproduces finding O3 of the design review: 62.8 degrees with an ideal quasi-floating gate and 46.0 degrees with the divider, at the plan's values.
+Where the poles are far apart, the model agrees with the two-pole hand formula (equations (33) to (35), with the fuller form of the second pole, g_m2 C_c / (C_A C_L + C_c (C_A + C_L))). ``tests/test_prediction.py`` holds the two within 1 % in unity-gain frequency and 0.5 degrees in phase margin at such a point, and applies two deliberate bugs to a copy of the model, a zero moved to the other half-plane and the output pole left out, each of which must fail that comparison. It also reproduces finding O3 of the Design review: 62.8 degrees with an ideal quasi-floating gate and 46.0 degrees with the divider, at the plan's values.
