@@ -20,7 +20,9 @@ Sign-off prints a verdict on its last line. Only a last line of `SIGNOFF PASS` m
 
 ## Working on the design
 
-A clean clone has nothing in `build/`. Take the first steps in this order, because each one reads what the one before it wrote:
+A clean clone has nothing in `build/`. Set `PDK_ROOT` to the folder that holds `sky130A` before you start, because the netlister, the layout and every simulation find the kit through it. The make targets call `.venv/bin/trisub`. To run `trisub` yourself, call it by that path or activate the environment with `. .venv/bin/activate`.
+
+Take the first steps in this order, because each one reads what the one before it wrote:
 
 1. Run `make tables` to build the gm/ID tables into `build/tables/`. They are built again only when the table code or the virtual environment changes.
 2. Change the targets in `design/ota.toml` if you need to, and run `make size`. The sizer rewrites committed files (see Outputs). Commit them together after every sizing run, because CI runs the sizer again and fails when its output differs from them.
