@@ -33,7 +33,7 @@ Take the first steps in this order, because each one reads what the one before i
 
 5. Run `make signoff` for the whole sign-off, and read its verdict as described below.
 
-To look at one bench at one corner without sign-off, run for example `trisub bench op --corner ss85_1v08` after `make netlist`. The bench runs on the schematic netlist unless you give `--netlist`, for example `build/extracted/ota_mirrors.spice` after `signoff extract signoff/ota.toml ota_mirrors`.
+To look at one bench at one corner without sign-off, run for example `trisub bench op --corner ss85_1v08` after `make netlist`. A bench runs on the schematic netlist unless you give `--netlist`. To run the mirror bench on the extracted layout, run `signoff extract signoff/ota.toml ota_mirrors` and then `trisub bench mirror --netlist build/extracted/ota_mirrors.spice`.
 
 Every bad input to a `trisub` command ends the command with one line that begins with `error:` and exit status 1.
 
