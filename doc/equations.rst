@@ -1,7 +1,7 @@
 Compensation equations and the small-signal prediction
 ======================================================
 
-The sizer takes the OTA's compensation from the formulas of "Design of Low Power Sub-Threshold Two-Stage CMOS OTAs Using Different Compensation Techniques" and checks it with a small-signal model of the whole amplifier. You call the formulas from ``trisub/sizing/equations.py``, as plain functions that take SI units and phase margins in degrees, and the model from ``trisub/sizing/prediction.py``. Both refuse a value of zero, a negative value, a value that is not a number and a phase margin outside 0 to 90 degrees with an ``EquationError`` or a ``PredictionError``, so a bad input never turns into a nan or a silent number.
+The sizer takes the OTA's compensation from the formulas of "Design of Low Power Sub-Threshold Two-Stage CMOS OTAs Using Different Compensation Techniques" and checks it with a small-signal model of the whole amplifier. You import the formulas from ``trisub.sizing.equations``, as plain functions that take SI units and phase margins in degrees, and the model from ``trisub.sizing.prediction``. Both refuse a value of zero, a negative value, a value that is not a number and a phase margin outside 0 to 90 degrees with an ``EquationError`` or a ``PredictionError``, so a bad input never turns into a nan or a silent number.
 
 The formulas
 ------------
