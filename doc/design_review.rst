@@ -28,8 +28,8 @@ First review
    * - R3
      - gm1/(2 pi C_c) is the asymptote, and the unity-gain crossing lies 13 % to 29 % lower, so predicted_gbw fails when the two are compared.
      - Serious
-     - The ac bench reports |A(f)| f at 1 kHz after a slope check, apart from ugf_khz. Phase margin is predicted from the full pole-zero model.
-     - Partly. The small-signal model in ``trisub/sizing/prediction.py`` solves the whole network with its mirror pole and R_c C_A pole, predicts |A(f)| f at 1 kHz after the same slope check, and agrees with an ngspice AC deck of the same network within 0.00002 % in unity-gain frequency and 0.00001 degrees in phase margin (``doc/equations.rst``, ``tests/test_linear_deck.py``). The one-pole test of the ac bench comes with the core, the predict bench with the sizer.
+     - The ac bench reports ``|A(f)| f`` at 1 kHz after a slope check, apart from ugf_khz. Phase margin is predicted from the full pole-zero model.
+     - Partly. The small-signal model in ``trisub/sizing/prediction.py`` solves the whole network with its mirror pole and R_c C_A pole, predicts ``|A(f)| f`` at 1 kHz after the same slope check, and agrees with an ngspice AC deck of the same network within 0.00002 % in unity-gain frequency and 0.00001 degrees in phase margin (``doc/equations.rst``, ``tests/test_linear_deck.py``). The one-pole test of the ac bench comes with the core, the predict bench with the sizer.
    * - R4
      - Junction leakage and ngspice's gmin set the quasi-floating gate, which moves the output current by up to 53 times with a PMOS pseudo-resistor whose well is at vdd.
      - Serious

@@ -351,7 +351,7 @@ def test_sample_reads():
 
 
 def test_first_stage_resistance_against_ac(point, cells, tmp_path):
-    predicted = small_signal.small_signal(point, corners.named(CORNER), point.devices["CQ"]["c"]).ro1
+    predicted = small_signal.small_signal(point, corners.named(CORNER)).ro1
     figures = held_reading(point, cells, tmp_path / "held", RESISTANCE_FREQUENCY)
     simulated = 1 / figures["conductance"]
     print(f"  r_o1 from the read-back {predicted / 1e6:.1f} MOhm, from the AC reading {simulated / 1e6:.1f} MOhm, "

@@ -313,7 +313,7 @@ C {lab_pin.sym} 1960 -90 1 0 {name=l71 sig_type=std_logic lab=nc}
 N 1960 30 1960 90 {lab=out}
 C {lab_pin.sym} 1960 90 3 0 {name=l72 sig_type=std_logic lab=out}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2160 0 0 0 {name=RC
-L=59.75
+L=59.74
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1

@@ -129,10 +129,7 @@ def size(targets, max_passes=10, log=print, jobs=None):
         cq = qfg_capacitance(targets, ops, corners, passive_table)
         cq_side = passive_values.plate(nominal_passives, cq)
         drawn_cq = nominal_passives.capacitance(cq_side, cq_side)
-        smalls = {}
-        for corner in corners:
-            own = passive_table[corner.passives, round(corner.temp)]
-            smalls[corner.name] = small_signal(ops[corner.name], corner, drawn_cq * own.area / nominal_passives.area)
+        smalls = {corner.name: small_signal(ops[corner.name], corner) for corner in corners}
         cc, rc, predictions = solve_compensation(targets, smalls, corners, passive_table, previous.passives)
         passives = DrawnPassives(cq_side, passive_values.plate(nominal_passives, cc), passive_values.length(nominal_passives, rc))
         log(f"pass {number}: C_A {smalls[NOMINAL].ca_raw * 1e12:.4f} pF, C_QFG {drawn_cq * 1e12:.3f} pF, "

@@ -58,19 +58,19 @@ def cascoded(gds_cascode, gm_cascode, below):
     return below + (1 + gm_cascode * below) / gds_cascode
 
 
-def small_signal(op, corner, cq):
-    """gm1, r_o1, C_A, the QFG divider, gm2 and the mirror pole from one operating point; cq is this corner's C_QFG."""
+def small_signal(op, corner):
+    """gm1, r_o1, C_A, the QFG divider, gm2 and the mirror pole from one operating point and its own C_QFG."""
     d = op.devices
     sink = 1 / (d["M4"]["gds"] + d["MP2"]["gds"])
     down = cascoded(d["M6"]["gds"], d["M6"]["gm"] + d["M6"]["gmbs"], sink)
     top = 1 / (d["M8"]["gds"] + d["MN2"]["gds"])
     up = cascoded(d["M8C"]["gds"], d["M8C"]["gm"] + d["M8C"]["gmbs"], top)
 
-    # Add C_QFG in series with the QFG node to equation (47)
+    # Take C_A by equation (47) with C_QFG in series with the QFG node
     qfg_node = qfg_node_capacitance(op)
+    cq = op.devices[operating.QFG_CAPACITOR]["c"]
     k = equations.qfg_divider(cq, qfg_node)
-    ca_raw = equations.first_stage_capacitance(drain_capacitance(op, "M6"), drain_capacitance(op, "M8C"),
-                                               gate_capacitance(op, "M9"), cq, qfg_node)
+    ca_raw = operating.first_stage_capacitance(op)
 
     # Place the mirror pole at the top mirror's gate, whose conductance is gm7 through its cascode
     gate_node = gate_capacitance(op, "M7") + gate_capacitance(op, "M8") + drain_capacitance(op, "M7C") + drain_capacitance(op, "M5")
