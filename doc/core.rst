@@ -17,7 +17,35 @@ Each pass of the sizer does the following:
 
 The loop stops when no finger count changes and C_A and C_c move by less than 1 %. A loop that has not converged after 10 passes is an error that prints its history. The run at b640148 converged in 5 passes.
 
-While the loop runs, the sizer prints a line for each pass with C_A, C_QFG, C_c, R_c and the worst phase margin. The committed files are written only once the sizes have converged. The sizer then prints a line for every check that misses at a corner, in the form ``miss at CORNER: CHECK VALUE against LIMIT``, and you find the same misses with the checks and predictions in the Sizing report (section Misses).
+While the loop runs, the sizer prints a line for each pass with C_A, C_QFG, C_c, R_c and the worst phase margin, and keeps the pass as ``build/sizing/pass_N.toml``: its finger counts, passives, the bias that the next pass takes, and the small-signal values and prediction at every corner. You can read a pass back with ``trisub.sizing.writers.read_pass`` and compare two of them.
+
+Before the first pass the sizer checks that it can write every output, so a report path in a missing folder is an error before any simulation. Once the sizes have converged, it writes the design tables, schematics, symbols, the mirror bench and the report under ``build/sizing/final`` and moves them into place only when all of them have been written, so a run that fails leaves the committed files as they were. It then netlists the cells into ``build/netlist`` again. The sizer prints a line for every check that misses at a corner, in the form ``miss at CORNER: CHECK VALUE against LIMIT``, and a last line with their count. You find the same misses with the checks and predictions in the Sizing report (section Misses).
+
+``--jobs N`` (or ``make size JOBS=N``) limits the ngspice runs that the sizer starts at once.
+
+Each stage of the sizer is a module of its own in ``trisub/sizing``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Stage
+   * - ``topology``
+     - the core's devices and nets, the starting bias, the mirror units that follow the core, and the check of the targets' groups
+   * - ``groups``
+     - the rules that size each group from the tables
+   * - ``bias``
+     - the bias that the rules read, from the plan's values or the last operating point, with the switch and cascode corrections
+   * - ``small_signal``
+     - gm1, r_o1, C_A, the QFG divider, gm2 and the mirror pole from one operating point
+   * - ``compensation``
+     - C_QFG, and C_c with R_c from the model's solve over every corner
+   * - ``writers``
+     - the design tables, the mirror bench's ranges and the pass records
+   * - ``corner_checks``
+     - the checks of the operating point at every corner
+   * - ``sizer``
+     - the loop and the command
 
 Sizing rules
 ------------
@@ -62,7 +90,7 @@ The sizer applies these rules to the groups of the core. The results are those o
      - 4.84 pF (49.03 um square), k from 0.850 to 0.882
    * - C_c, R_c
      - the least C_c whose worst predicted phase margin over the corners and crossings is 60 deg, R_c by the MCPZC cancellation rule at tt
-     - 3.27 pF (40.28 um square), 0.44 MOhm (59.75 um of 0.35 um poly)
+     - 3.27 pF (40.28 um square), 0.44 MOhm (59.75 um of 0.35 um poly; 59.74 um since the sizer takes C_A from the read-back's own function, ``trisub size`` at 7a51919)
 
 MSW takes L = 2 um and sits in its own n-well at vdd, outside the pair's well, while MSR takes the pair's L of 8 um, so the two do not share one L.
 
