@@ -8,6 +8,8 @@ The formulas
 
 Each compensation scheme has a transconductance form, written with g_m1 and g_m2, and a current form, written with the stage currents I_1 and I_2 through g_m = I_D / (n v_t). For the class-A stage g_m2 is g_m9. For the class-AB stage the thesis takes g_m2 = g_m9 + g_m10, and in the current form I_2 is twice the output branch's current.
 
+MCNR and MCPZC return a ``Miller`` pair (``cc``, ``rc``), and VBC and CBC a ``Buffered`` pair (``cc``, ``gm_buffer``), so that you read each value by its name. Both still unpack as two values.
+
 .. list-table::
    :header-rows: 1
    :widths: 22 40 38
@@ -25,7 +27,7 @@ Each compensation scheme has a transconductance form, written with g_m1 and g_m2
      - C_c = sqrt((g_m1/g_m2) C_L C_A tan(Phi)), g_mVB = g_m2 C_c / C_L
      - Section 4.2, equations (41) and (45)
    * - ``cbc``, ``cbc_current``
-     - C_c = sqrt((g_m1/g_m2) (omega_GBWi/omega_GBW) C_L C_AC) - C_L / (2 g_m2 r_o1), g_mCB = tan(Phi) (omega_GBWi/omega_GBW) g_m1
+     - C_c = sqrt((g_m1/g_m2) (omega_GBWi/omega_GBW) C_L C_A) - C_L / (2 g_m2 r_o1), with the thesis's C_AC, which equation (47) makes equal to C_A, g_mCB = tan(Phi) (omega_GBWi/omega_GBW) g_m1
      - Section 4.2, equations (42) and (46), with the second term outside the root as in Appendix A
    * - ``gbw_ratio``
      - omega_GBW/omega_GBWi = sqrt(1 + 4/tan(Phi)) - 1
