@@ -133,3 +133,20 @@ def figures(text):
     for name, value in re.findall(rf"(?m)^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$", text):
         found[name.lower()] = float(value)
     return found
+
+
+def jobs(requested=None):
+    """The number of ngspice runs at once: the count asked for, else TRISUB_JOBS, else one a core that this process may use."""
+    if requested is None:
+        text = os.environ.get("TRISUB_JOBS")
+        if text is None:
+            return len(os.sched_getaffinity(0))
+        if not re.fullmatch(r"\s*[0-9]+\s*", text):
+            raise SpiceError(f"TRISUB_JOBS must be a whole number of at least 1, not {text!r}")
+        requested = int(text)
+        source = "TRISUB_JOBS"
+    else:
+        source = "the number of ngspice runs at once"
+    if isinstance(requested, bool) or not isinstance(requested, int) or requested < 1:
+        raise SpiceError(f"{source} must be a whole number of at least 1, not {requested!r}")
+    return requested

@@ -416,7 +416,7 @@ def run(corner, cells_folder=CELLS, folder=None, devices=None, nodes=None):
 def run_corners(corners, cells_folder=CELLS, folder=FOLDER, devices=None, nodes=None, workers=None):
     """Run every corner, one ngspice process each in folder/<corner>, as many at once as there are cores to use."""
     devices, nodes = chosen(devices, nodes)
-    workers = workers or len(os.sched_getaffinity(0))
+    workers = spice.jobs(workers)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {corner.name: pool.submit(run, corner, cells_folder, Path(folder) / corner.name, devices, nodes)
                    for corner in corners}

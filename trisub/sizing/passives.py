@@ -92,7 +92,7 @@ def measure(kind, temp, folder):
 
 def characterise(folder=FOLDER, workers=None):
     """Passives for every kind at every temperature, one ngspice run each, as many at once as there are cores."""
-    workers = workers or len(os.sched_getaffinity(0))
+    workers = spice.jobs(workers)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {(kind, temp): pool.submit(measure, kind, temp, folder) for kind in KINDS for temp in TEMPERATURES}
     return {key: future.result() for key, future in futures.items()}
