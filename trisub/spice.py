@@ -141,12 +141,9 @@ def jobs(requested=None):
         text = os.environ.get("TRISUB_JOBS")
         if text is None:
             return len(os.sched_getaffinity(0))
-        if not re.fullmatch(r"\s*[0-9]+\s*", text):
+        if not re.fullmatch(r"\s*[0-9]+\s*", text) or int(text) < 1:
             raise SpiceError(f"TRISUB_JOBS must be a whole number of at least 1, not {text!r}")
-        requested = int(text)
-        source = "TRISUB_JOBS"
-    else:
-        source = "the number of ngspice runs at once"
+        return int(text)
     if isinstance(requested, bool) or not isinstance(requested, int) or requested < 1:
-        raise SpiceError(f"{source} must be a whole number of at least 1, not {requested!r}")
+        raise SpiceError(f"the number of ngspice runs at once must be a whole number of at least 1, not {requested!r}")
     return requested
