@@ -1,7 +1,12 @@
 """gm/ID table tests"""
 
+import os
 import re
 import shutil
+import signal
+import subprocess
+import sys
+import time
 import types
 import zipfile
 from pathlib import Path
@@ -483,3 +488,127 @@ def test_slice_matches_a_fresh_build(tmp_path):
                 assert numpy.allclose(fresh[name], committed[name], rtol=1e-6, atol=0), name
             else:
                 assert numpy.array_equal(fresh[name], committed[name]), name
+
+
+# ---------------------------------------------------------------- failed and interrupted builds
+
+SENTINEL = b"table of an earlier build, which a failed build must leave in place\n"
+
+
+def sentinel_folder(tmp_path):
+    """A table folder that holds one stand-in table of tt27."""
+    out = tmp_path / "tables"
+    out.mkdir()
+    (out / SLICE_TABLE.name).write_bytes(SENTINEL)
+    return out
+
+
+def left_over(out):
+    """Everything in the table folder that a failed build must not leave: staging folders, tables and raw files."""
+    return sorted(str(path.relative_to(out)) for path in out.rglob("*")
+                  if path.name.startswith(".staging") or path.suffix == ".raw" or (path.suffix == ".npz" and path.parent != out))
+
+
+def test_build_without_ngspice_replaces_nothing(tmp_path, monkeypatch, capsys):
+    out = sentinel_folder(tmp_path)
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    print("trisub tables --corner tt27 with no ngspice on PATH")
+    status = cli.main(["tables", "--corner", "tt27", "--out", str(out)])
+    printed = capsys.readouterr()
+    print(printed.out + printed.err)
+    assert status == 1
+    assert [line for line in (printed.out + printed.err).splitlines() if "error" in line.lower()] == \
+        ["error: ngspice is not on PATH, so the tables cannot be built"]
+    assert "Traceback" not in printed.err
+    assert sorted(path.name for path in out.iterdir()) == [SLICE_TABLE.name]
+    assert (out / SLICE_TABLE.name).read_bytes() == SENTINEL
+
+
+def test_worker_count_under_one_is_refused(tmp_path, monkeypatch, capsys):
+    out = sentinel_folder(tmp_path)
+    print("trisub tables --jobs 0, and TRISUB_JOBS=0 without --jobs")
+    with pytest.raises(SystemExit) as done:
+        cli.main(["tables", "--jobs", "0", "--corner", "tt27", "--out", str(out)])
+    assert done.value.code == 2 and "--jobs must be at least 1" in capsys.readouterr().err
+    monkeypatch.setenv("TRISUB_JOBS", "0")
+    assert cli.main(["tables", "--corner", "tt27", "--out", str(out)]) == 1
+    printed = capsys.readouterr()
+    print(printed.out + printed.err)
+    assert [line for line in printed.err.splitlines() if line.startswith("error:")] == \
+        ["error: TRISUB_JOBS must be a whole number of at least 1, not '0'"]
+    assert sorted(path.name for path in out.iterdir()) == [SLICE_TABLE.name]
+
+
+def test_failed_corner_replaces_no_table(tmp_path, monkeypatch):
+    out = sentinel_folder(tmp_path)
+    real = shutil.which("ngspice")
+    assert real, "ngspice is not on PATH"
+    monkeypatch.setenv("REAL_NGSPICE", real)
+    monkeypatch.setenv("PATH", f"{SLICE / 'failing_ss85'}{os.pathsep}{os.environ['PATH']}")
+    print("the slice at tt27, which succeeds, then at ss85, which the stand-in ngspice fails")
+    with pytest.raises(spice.SpiceError, match="stand-in failure of the ss85 deck"):
+        build.build([grid.corner("tt", 27), grid.corner("ss", 85)], [build.SLICE_DEVICE], out, 1, build.SLICE_SWEEP)
+    assert (out / "runs" / "tt27" / "tables.out").is_file(), "the tt27 corner did not run"
+    assert (out / SLICE_TABLE.name).read_bytes() == SENTINEL
+    assert sorted(path.name for path in out.glob("*.npz")) == [SLICE_TABLE.name]
+    assert not left_over(out)
+
+
+def ngspice_children(parent):
+    """The ngspice processes that the given process started, as ps lists them."""
+    listed = subprocess.run(["ps", "-o", "pid=,comm=", "--ppid", str(parent)], capture_output=True, text=True)
+    return [int(pid) for pid, name in (line.split() for line in listed.stdout.splitlines()) if name == "ngspice"]
+
+
+def running(pid):
+    try:
+        return Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0] != "Z"
+    except OSError:
+        return False
+
+
+@pytest.mark.parametrize("target", ["command", "process group"])
+def test_interrupted_build_replaces_nothing(target, tmp_path):
+    out = sentinel_folder(tmp_path)
+    command = [sys.executable, "-m", "trisub.cli", "tables", "--corner", "tt27", "--out", str(out)]
+    print(f"running trisub tables --corner tt27 and sending SIGINT to the {target} once ngspice has started")
+    process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True,
+                               env=dict(os.environ, OMP_NUM_THREADS="1"))
+    try:
+        # Wait for the progress line, then for the ngspice process itself, by a count of polls
+        for line in process.stdout:
+            print(line, end="")
+            if "tt27 started" in line:
+                break
+        else:
+            pytest.fail(f"trisub tables ended before tt27 started: {process.stderr.read()}")
+        runs = []
+        for _ in range(400):
+            runs = ngspice_children(process.pid)
+            if runs:
+                break
+            time.sleep(0.05)
+        assert runs, "ngspice did not start after 400 polls"
+        print(f"ngspice {runs} started, sending SIGINT")
+        if target == "command":
+            process.send_signal(signal.SIGINT)
+        else:
+            os.killpg(process.pid, signal.SIGINT)
+
+        # Give up on a hung command rather than let the suite hang, which fails the test
+        rest, errors = process.communicate(timeout=120)
+    finally:
+        if process.poll() is None:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+    print(rest + errors)
+    assert process.returncode == 130
+    assert [line for line in (rest + errors).splitlines() if "error" in line.lower()] == \
+        [f"error: interrupted, so no table in {out} was replaced"]
+    assert "Traceback" not in errors
+    assert not [pid for pid in runs if running(pid)], "ngspice still runs after the command ended"
+    assert (out / SLICE_TABLE.name).read_bytes() == SENTINEL
+    assert sorted(path.name for path in out.glob("*.npz")) == [SLICE_TABLE.name]
+    assert not left_over(out)

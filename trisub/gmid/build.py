@@ -6,7 +6,10 @@ import dataclasses
 import os
 import re
 import shutil
+import signal
 import subprocess
+import sys
+import tempfile
 import threading
 import time
 from pathlib import Path
@@ -150,7 +153,12 @@ def read_sweep(path, vgs, vds, devices):
 
 
 def ngspice_version():
-    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    try:
+        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise TableError("ngspice is not on PATH, so the tables cannot be built") from None
+    except OSError as error:
+        raise TableError(f"cannot run ngspice: {error}") from None
     match = re.search(r"ngspice-\S+", done.stdout + done.stderr)
     if done.returncode != 0 or not match:
         raise TableError("cannot read ngspice's version")
@@ -169,8 +177,8 @@ def peak_memory(text, folder):
     return float(size.group(1))
 
 
-def build_corner(corner, devices, out, sweep, version):
-    """Run one corner's deck and write one table file for each device; return the corner's figures."""
+def build_corner(corner, devices, out, staging, sweep, version):
+    """Run one corner's deck in out/runs and write one table file for each device into staging; return the corner's figures."""
     folder = spice.prepare(out / "runs" / corner.name)
     for old in folder.glob("*.raw"):
         old.unlink()
@@ -178,23 +186,27 @@ def build_corner(corner, devices, out, sweep, version):
     points = sweep.points
     progress(f"{corner.name} started: {count} instances, {points} points each")
     started = time.monotonic()
-    peak = peak_memory(spice.run(deck(corner, devices, sweep), folder, "tables"), folder)
-    spent = time.monotonic() - started
+    try:
+        peak = peak_memory(spice.run(deck(corner, devices, sweep), folder, "tables"), folder)
+        spent = time.monotonic() - started
 
-    # Read the sweeps, join them along V_GS, then along V_DS
-    pieces = {}
-    for number, gate, drain in sweep.pairs():
-        vgs, vds = grid.steps(*gate), grid.steps(*drain)
-        found = read_sweep(folder / f"sweep{number}.raw", vgs, vds, devices)
-        for name, data in found.items():
-            pieces.setdefault(name, {}).setdefault(drain, []).append((vgs, data))
-    for device in devices:
-        columns = [(grid.steps(*drain), merge(parts, -1, "V_GS")) for drain, parts in pieces[device.name].items()]
-        vgs = columns[0][1][0]
-        vds, data = merge([(axis, values) for axis, (_, values) in columns], -2, "V_DS")
-        write_table(out / f"{device.name}_{corner.name}.npz", device, corner, numpy.round(vgs + device.gate_offset, 9), vds, data, version)
-    for old in folder.glob("*.raw"):
-        old.unlink()
+        # Read the sweeps, join them along V_GS, then along V_DS
+        pieces = {}
+        for number, gate, drain in sweep.pairs():
+            vgs, vds = grid.steps(*gate), grid.steps(*drain)
+            found = read_sweep(folder / f"sweep{number}.raw", vgs, vds, devices)
+            for name, data in found.items():
+                pieces.setdefault(name, {}).setdefault(drain, []).append((vgs, data))
+        for device in devices:
+            columns = [(grid.steps(*drain), merge(parts, -1, "V_GS")) for drain, parts in pieces[device.name].items()]
+            vgs = columns[0][1][0]
+            vds, data = merge([(axis, values) for axis, (_, values) in columns], -2, "V_DS")
+            write_table(staging / f"{device.name}_{corner.name}.npz", device, corner, numpy.round(vgs + device.gate_offset, 9),
+                        vds, data, version)
+    finally:
+        # Remove the raw files even after a failed run, because they take tens of MB a corner
+        for old in folder.glob("*.raw"):
+            old.unlink()
     progress(f"{corner.name} ended: {count} instances, {points} points each, {spent:.1f} s, peak memory {peak:.0f} MB")
     return {"corner": corner.name, "instances": count, "points": points, "seconds": spent, "peak_mb": peak}
 
@@ -210,18 +222,82 @@ def write_table(path, device, corner, vgs, vds, data, version):
     temporary.replace(path)
 
 
+def children(parent, name="ngspice"):
+    """Process ids of the running programs of this name whose parent is the given process."""
+    found = []
+    for path in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            text = path.read_text()
+        except OSError:
+            continue
+        program, fields = text[text.find("(") + 1:text.rfind(")")], text[text.rfind(")") + 2:].split()
+        if program == name and fields[0] != "Z" and int(fields[1]) == parent:
+            found.append(int(path.parent.name))
+    return found
+
+
+def stop(futures):
+    """Cancel the corners still queued, end the ngspice runs of the others and wait for their threads."""
+    cancelled = sum(future.cancel() for future in futures)
+    running = sum(not future.done() for future in futures)
+    if running or cancelled:
+        progress(f"stopping {running} running corners and cancelling {cancelled} queued ones")
+
+    # Look for the runs again on every pass, because a thread may start its ngspice after the first look
+    while not all(future.done() for future in futures):
+        for pid in children(os.getpid()):
+            try:
+                os.kill(pid, signal.SIGTERM)
+            except ProcessLookupError:
+                pass
+        concurrent.futures.wait(futures, timeout=0.5)
+
+
+def install(staging, out):
+    """Move the staged tables into out."""
+    # Hold off SIGINT while the files move, because an interrupt halfway would leave a mixed set
+    held = threading.current_thread() is threading.main_thread()
+    if held:
+        previous = signal.signal(signal.SIGINT, signal.SIG_IGN)
+    try:
+        for path in sorted(staging.glob("*.npz")):
+            path.replace(out / path.name)
+    finally:
+        if held:
+            signal.signal(signal.SIGINT, previous if previous is not None else signal.default_int_handler)
+
+
 def build(corners=grid.CORNERS, devices=None, out=TABLES, jobs=None, sweep=FULL):
-    """Every corner's tables, one ngspice process a corner, jobs of them at once."""
+    """Every corner's tables, one ngspice process a corner, jobs of them at once.
+
+    The tables are written into a staging folder inside out and moved into place only after every corner
+    has succeeded, so a failed or interrupted build leaves the tables in out as they were.
+    """
     devices = devices or list(grid.DEVICES.values())
-    jobs = jobs or os.cpu_count() or 1
+    jobs = spice.jobs(jobs)
     out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
     version = ngspice_version()
+    out.mkdir(parents=True, exist_ok=True)
+    staging = Path(tempfile.mkdtemp(prefix=".staging-", dir=out))
     progress(f"building {len(corners)} corners of {', '.join(device.name for device in devices)} with {jobs} workers into {out}")
     started = time.monotonic()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(build_corner, corner, devices, out, sweep, version) for corner in corners]
+    try:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+            futures = [pool.submit(build_corner, corner, devices, out, staging, sweep, version) for corner in corners]
+            # Wait with a time-out, so that the main thread takes a SIGINT within a second whichever thread received it
+            try:
+                waiting = set(futures)
+                while waiting:
+                    done, waiting = concurrent.futures.wait(waiting, timeout=1, return_when=concurrent.futures.FIRST_EXCEPTION)
+                    for future in done:
+                        future.result()
+            except BaseException:
+                stop(futures)
+                raise
         results = [future.result() for future in futures]
+        install(staging, out)
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
     spent = time.monotonic() - started
     progress(f"built {len(corners) * len(devices)} tables in {spent:.1f} s")
     return results, spent
@@ -230,7 +306,7 @@ def build(corners=grid.CORNERS, devices=None, out=TABLES, jobs=None, sweep=FULL)
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="trisub tables", description="Build the gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt "
                                      "and nfet_03v3_nvt at every corner into build/tables, one ngspice process a corner")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="corners run at once (default: one a core)")
+    parser.add_argument("--jobs", type=int, help="corners run at once (default: TRISUB_JOBS if it is set, else one a core)")
     parser.add_argument("--corner", action="append", metavar="NAME", help="build only this corner (tt27, ss85, ffm40, sf27, fs27, ssm40, ff85); repeatable")
     parser.add_argument("--out", type=Path, default=TABLES, help="folder for the tables (default build/tables)")
     parser.add_argument("--slice", action="store_true", help=f"write the small test slice into {SLICE.relative_to(ROOT)}")
@@ -238,7 +314,7 @@ def main(argv=None):
     parser.add_argument("--summary", action="store_true", help="write doc/tables_summary.txt from the built tables and fresh operating points")
     parser.add_argument("--benchmark", action="store_true", help="time the whole set with one worker a core and with two, and write doc/tables_benchmark.txt")
     args = parser.parse_args(argv)
-    if args.jobs is None or args.jobs < 1:
+    if args.jobs is not None and args.jobs < 1:
         parser.error("--jobs must be at least 1")
 
     from trisub.gmid import report
@@ -261,5 +337,9 @@ def main(argv=None):
         known = {corner.name: corner for corner in grid.CORNERS}
         if unknown := [name for name in names if name not in known]:
             raise TableError(f"no corner {', '.join(unknown)} (corners: {', '.join(known)})")
-        build([known[name] for name in names], out=args.out, jobs=args.jobs)
+        try:
+            build([known[name] for name in names], out=args.out, jobs=args.jobs)
+        except KeyboardInterrupt:
+            print(f"error: interrupted, so no table in {args.out} was replaced", file=sys.stderr, flush=True)
+            return 130
     return 0
