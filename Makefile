@@ -6,6 +6,11 @@ TRISUB := $(VENV)/bin/trisub
 CONFIG := signoff/ota.toml
 TABLES := build/tables/built
 
+# ngspice runs at once, one a core by default
+# Run nproc without OMP_NUM_THREADS, because nproc prints that variable's value instead of the core count
+# when it is set, and the runs are often started with OMP_NUM_THREADS=1.
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+
 .PHONY: all venv tables size schematic netlist layout check-layout signoff characterise datasheet sweep test clean
 
 all: netlist layout check-layout
@@ -39,12 +44,12 @@ signoff: netlist layout check-layout
 tables: $(TABLES)
 
 $(TABLES): $(TRISUB) trisub/gmid/grid.py trisub/gmid/build.py
-	$(TRISUB) tables
+	$(TRISUB) tables --jobs $(JOBS)
 	touch $@
 
 # Size the core and the mirror network, then rewrite the design tables, schematics, symbols and doc/sizing.rst
 size: $(TRISUB) $(TABLES)
-	$(TRISUB) size
+	$(TRISUB) size --jobs $(JOBS)
 
 # Parts that later issues bring
 characterise datasheet:
@@ -54,7 +59,7 @@ sweep: $(TRISUB)
 	$(TRISUB) sweep
 
 test: netlist layout $(TABLES)
-	$(VENV)/bin/python -m pytest -v --capture=tee-sys
+	TRISUB_JOBS=$(JOBS) $(VENV)/bin/python -m pytest -v --capture=tee-sys
 
 clean:
 	rm -rf build

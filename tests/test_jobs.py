@@ -1,10 +1,12 @@
 """Worker count tests"""
 
 import os
+import subprocess
 
 import pytest
 
 from trisub import spice
+from trisub.design import ROOT
 
 
 @pytest.mark.parametrize("text", ["1", "2"])
@@ -47,3 +49,26 @@ def test_corner_runners_take_the_environment_count(monkeypatch, tmp_path):
     with pytest.raises(spice.SpiceError, match="TRISUB_JOBS"):
         passives.characterise(tmp_path / "passives")
     assert not any(tmp_path.iterdir())
+
+
+def planned(*arguments):
+    """The commands that make would run for the given targets and variables, all targets taken as out of date."""
+    done = subprocess.run(["make", "-n", "-B", *arguments], cwd=ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert done.returncode == 0, done.stderr
+    return done.stdout.splitlines()
+
+
+def test_make_passes_jobs_to_every_corner_runner():
+    print("make -n -B test size JOBS=3")
+    lines = planned("test", "size", "JOBS=3")
+    assert ".venv/bin/trisub tables --jobs 3" in lines
+    assert ".venv/bin/trisub size --jobs 3" in lines
+    assert "TRISUB_JOBS=3 .venv/bin/python -m pytest -v --capture=tee-sys" in lines
+    assert lines.index(".venv/bin/trisub tables --jobs 3") < lines.index("TRISUB_JOBS=3 .venv/bin/python -m pytest -v --capture=tee-sys")
+
+
+def test_make_default_is_one_job_a_core():
+    cores = len(os.sched_getaffinity(0))
+    print(f"make -n -B tables with OMP_NUM_THREADS=1 and {cores} cores in this process's affinity")
+    assert f".venv/bin/trisub tables --jobs {cores}" in planned("tables")
