@@ -16,6 +16,22 @@ Run the tests:
 
 Each command creates the virtual environment `.venv` on first use and installs the package with its test tools. `make test` prints each test's name and progress lines as the test runs.
 
+`make test` builds the gm/ID tables in `build/tables` first when they are missing or older than the table code. The build runs one ngspice process for each of the seven corners, and by default as many at once as there are cores. To limit it, set `JOBS`:
+
+    make test JOBS=2
+
+`JOBS` is passed to `trisub tables --jobs` and `trisub size --jobs`, and the tests see it as `TRISUB_JOBS`, which the table build and the sizer's corner runs read when they are given no count of their own. An interrupted or failed table build leaves the tables in `build/tables` as they were.
+
+These times were measured once each on an 8-core machine that other jobs were sharing:
+
+| Run | Cores | Time |
+|---|---|---|
+| `trisub tables --jobs 8 --out DIR` | 8 | 32 s |
+| `taskset -c 0,1 trisub tables --jobs 2 --out DIR` | 2 | 115 s |
+| `taskset -c 0,1 make test JOBS=2`, with a table build | 2 | 4 min 9 s, of which the tables took 119 s |
+
+The earlier record in `doc/tables_benchmark.txt`, written by `trisub tables --benchmark`, gives 48.3 s with 8 workers and 146.3 s with 2.
+
 Sign-off prints a verdict on its last line. Only a last line of `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is the verdict to expect today, because the layouts of the core and the top level and most of their benches are not built yet.
 
 ## The trisub command
