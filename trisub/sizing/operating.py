@@ -3,7 +3,6 @@
 import concurrent.futures
 import dataclasses
 import math
-import os
 import re
 import tomllib
 from pathlib import Path
@@ -430,7 +429,7 @@ def run_corners(corners, cells_folder=CELLS, folder=FOLDER, devices=None, nodes=
     """Run every corner, one ngspice process each in folder/<corner>, as many at once as there are cores to use."""
     devices, nodes = chosen(devices, nodes)
     settings = settings or follower()
-    workers = workers or len(os.sched_getaffinity(0))
+    workers = spice.jobs(workers)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {corner.name: pool.submit(run, corner, cells_folder, Path(folder) / corner.name, devices, nodes, settings)
                    for corner in corners}
