@@ -55,7 +55,7 @@ size: $(TRISUB) $(TABLES)
 characterise datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
-sweep: $(TRISUB)
+sweep: netlist
 	$(TRISUB) sweep
 
 test: netlist layout $(TABLES)

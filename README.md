@@ -155,7 +155,7 @@ Every target creates `.venv` first if it is missing. `make` with no target runs 
 | `netlist` | | xschem netlists of the cells and benches in `build/netlist/` and `build/benches/` |
 | `layout` | | the Magic script and GDS of `ota_mirrors` in `build/layout/` |
 | `check-layout` | `layout` | the common-centroid and dummy check on the GDS |
-| `sweep` | | the DC sweep of the mirror network at tt for the design note. It reads `build/netlist/` and `build/benches/`, so run `make netlist` before it |
+| `sweep` | `netlist` | the DC sweep of the mirror network at tt for the design note |
 | `signoff` | `netlist`, `layout`, `check-layout` | `signoff run signoff/ota.toml` |
 | `test` | `netlist`, `layout`, `tables` | the pytest suite |
 | `characterise`, `datasheet` | | not built yet. Each prints a line and exits with status 1 |
