@@ -118,7 +118,10 @@ def run(deck, folder, name="run"):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, env=environment)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, env=environment)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not installed or not on PATH") from None
     log(folder, name).write_text(done.stdout + done.stderr)
     errors = [line for line in (done.stdout + done.stderr).splitlines()
               if re.match(r"\s*(Error|ERROR|Fatal)", line) or "could not find a valid modelname" in line]
