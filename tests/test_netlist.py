@@ -106,8 +106,10 @@ def test_empty_top_netlist_refused(ota):
 
 def test_committed_cells_netlist(tmp_path):
     print("netlisting the committed xschem/ota_mirrors.sch, ota_core.sch and ota.sch")
-    paths = netlist.write_cells(tmp_path)
-    assert [path.name for path in paths] == ["ota_mirrors.spice", "ota_core.spice", "ota.spice"]
+    paths = netlist.write_cells(tmp_path / "netlist")
+    assert paths == [tmp_path / "netlist" / name for name in ("ota_mirrors.spice", "ota_core.spice", "ota.spice")]
+    assert all(path.stat().st_size > 0 for path in paths)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["netlist"], "the fresh folder was left behind"
 
 
 def test_netlist_follows_its_own_folder(tmp_path):

@@ -3,7 +3,9 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 from trisub import design
@@ -13,10 +15,23 @@ XSCHEM = design.ROOT / "xschem"
 RCFILE = XSCHEM / "xschemrc"
 CELLS = design.ROOT / "build" / "netlist"
 BENCHES = design.ROOT / "build" / "benches"
+SYMBOLS = "sky130A/libs.tech/xschem"
 
 
 class NetlistError(RuntimeError):
     pass
+
+
+def tools():
+    """Refuse to netlist without xschem on the path or the kit's xschem setup and symbols under PDK_ROOT."""
+    if not shutil.which("xschem"):
+        raise NetlistError("xschem is not installed or not on PATH")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NetlistError("PDK_ROOT is not set, so the kit's xschem symbols cannot be found")
+    symbols = Path(root) / SYMBOLS
+    if not (symbols / "xschemrc").is_file() or not (symbols / "sky130_fd_pr").is_dir():
+        raise NetlistError(f"PDK_ROOT is {root}, which holds no xschemrc and sky130_fd_pr symbols in {SYMBOLS}")
 
 
 def xschem(schematic, folder, name):
@@ -24,8 +39,7 @@ def xschem(schematic, folder, name):
     schematic, folder = Path(schematic), Path(folder)
     if not schematic.is_file():
         raise NetlistError(f"no schematic {schematic}")
-    if not os.environ.get("PDK_ROOT"):
-        raise NetlistError("PDK_ROOT is not set, so the kit's xschem symbols cannot be found")
+    tools()
 
     # Create xschem's own folder, without which it exits before netlisting
     Path.home().joinpath(".xschem").mkdir(exist_ok=True)
@@ -46,10 +60,11 @@ def xschem(schematic, folder, name):
     (folder / f"{Path(name).stem}.xschem.log").write_text(done.stdout + done.stderr)
     if output.is_file() and (missing := re.findall(r"(?m)^\*\s*(\S+) - +(\S+) +IS MISSING", output.read_text())):
         raise NetlistError(f"xschem found no symbol for {', '.join(f'{instance} ({symbol})' for instance, symbol in missing[:5])} in {schematic}")
+    said = f": {done.stderr.strip()[-400:]}" if done.stderr.strip() else ", with no message"
     if done.returncode != 0:
-        raise NetlistError(f"xschem exited with {done.returncode} on {schematic}: {done.stderr.strip()[-400:]}")
+        raise NetlistError(f"xschem exited with {done.returncode} on {schematic}{said}")
     if not output.is_file() or output.stat().st_size == 0:
-        raise NetlistError(f"xschem wrote no netlist {output} from {schematic}: {done.stderr.strip()[-400:]}")
+        raise NetlistError(f"xschem wrote no netlist {output.name} from {schematic}{said}")
     if problems := [line for line in (done.stdout + done.stderr).splitlines() if re.search(r"(?i)\berror\b|not found|can not", line)]:
         raise NetlistError(f"xschem reported on {schematic}: " + "; ".join(problems[:3]))
     return output
@@ -158,12 +173,27 @@ def check_bench(text):
 
 
 def benches():
-    return sorted((design.ROOT / "xschem" / "benches").glob("*.sch"))
+    return sorted((XSCHEM / "benches").glob("*.sch"))
 
 
-def write_cells(folder=CELLS, schematics=XSCHEM, mirrors_path=design.MIRRORS, core_path=design.CORE):
-    """Netlist ota_mirrors, ota_core and ota from the schematics in one folder, check each against its sizes, and return the paths."""
-    ota = design.load_ota(mirrors_path, core_path)
+def fresh(folder):
+    """An empty folder beside the given one, on the same file system, for netlists that are not checked yet."""
+    folder = Path(folder)
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix=f"{folder.name}.new-", dir=folder.parent))
+
+
+def install(staged, folder):
+    """Move the netlists and logs of a fresh folder into the given one."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in sorted(Path(staged).iterdir()):
+        if path.is_file() and not path.name.startswith("."):
+            path.replace(folder / path.name)
+
+
+def netlist_cells(folder, schematics, ota):
+    """Netlist ota_mirrors, ota_core and ota into one folder and check each against its sizes."""
     written = []
     for cell in [*ota.cells, ota]:
         path = xschem(Path(schematics) / f"{cell.name}.sch", folder, f"{cell.name}.spice")
@@ -171,19 +201,53 @@ def write_cells(folder=CELLS, schematics=XSCHEM, mirrors_path=design.MIRRORS, co
             check_ota(path.read_text(), ota)
         else:
             check_cell(path.read_text(), cell)
-        written.append(path)
+        written.append(path.name)
     return written
+
+
+def write_cells(folder=CELLS, schematics=XSCHEM, mirrors_path=design.MIRRORS, core_path=design.CORE):
+    """Netlist ota_mirrors, ota_core and ota from the schematics in one folder, check each against its sizes, and return the paths.
+
+    The netlists are written into a fresh folder and moved into place only once all three pass, so
+    a failed run leaves the last good netlists as they were.
+    """
+    ota = design.load_ota(mirrors_path, core_path)
+    tools()
+    staged = fresh(folder)
+    try:
+        names = netlist_cells(staged, schematics, ota)
+        install(staged, folder)
+    finally:
+        shutil.rmtree(staged, ignore_errors=True)
+    return [Path(folder) / name for name in names]
+
+
+def shown(path):
+    path = Path(path)
+    return str(path.relative_to(design.ROOT)) if path.is_relative_to(design.ROOT) else str(path)
 
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="trisub netlist", description="netlist the schematics and benches with xschem into build/")
     parser.parse_args(argv)
-    for path in write_cells():
-        progress(f"wrote {path.relative_to(design.ROOT)}")
+    ota = design.load_ota()
+    tools()
     if not benches():
-        raise NetlistError("xschem/benches holds no bench schematic")
-    for bench in benches():
-        path = xschem(bench, BENCHES, f"{bench.stem}.spice")
-        check_bench(path.read_text())
-        progress(f"wrote {path.relative_to(design.ROOT)}")
+        raise NetlistError(f"{XSCHEM / 'benches'} holds no bench schematic")
+
+    # Netlist and check everything before any netlist in build/ is replaced
+    cells, decks = fresh(CELLS), fresh(BENCHES)
+    try:
+        written = [CELLS / name for name in netlist_cells(cells, XSCHEM, ota)]
+        for bench in benches():
+            path = xschem(bench, decks, f"{bench.stem}.spice")
+            check_bench(path.read_text())
+            written.append(BENCHES / path.name)
+        install(cells, CELLS)
+        install(decks, BENCHES)
+    finally:
+        shutil.rmtree(cells, ignore_errors=True)
+        shutil.rmtree(decks, ignore_errors=True)
+    for path in written:
+        progress(f"wrote {shown(path)}")
     return 0
