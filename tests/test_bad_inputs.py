@@ -2,11 +2,13 @@
 
 import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from trisub import cli, netlist, spice
+from trisub import bench, cli, design, netlist, spice
 from trisub.sizing import linear_deck, passives
 
 POINT = Path(__file__).parent / "cases" / "prediction" / "design_point.toml"
@@ -171,3 +173,133 @@ def test_write_cells_keeps_the_last_good_netlists(project):
         netlist.write_cells(netlist.CELLS, netlist.XSCHEM)
     print(f"refused: {error.value}")
     assert snapshot(netlist.CELLS) == before
+
+
+# Benches whose cell netlist does not carry the design
+@pytest.fixture
+def benches(project, monkeypatch):
+    """The bench command pointed at the netlists of the copy, with its run folders in tmp_path."""
+    monkeypatch.setattr(bench, "DECKS", netlist.BENCHES)
+    monkeypatch.setattr(bench, "NETLIST", netlist.CELLS / "ota_mirrors.spice")
+    monkeypatch.setitem(bench.NETLISTS, "op", netlist.CELLS / "ota.spice")
+    monkeypatch.setattr(bench, "RUNS", project / "runs")
+    return project
+
+
+def missing_symbols(text):
+    """The netlist as xschem writes it when the kit's symbols cannot be found."""
+    lines = []
+    for line in text.splitlines():
+        found = re.match(r"X(\S+) .* sky130_fd_pr__(\S+) ", line)
+        if found:
+            lines.append(f"*  {found.group(1)} -  {found.group(2)}  IS MISSING !!!!")
+        elif not line.startswith("+"):
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def extracted(cell, transistors, ports=None):
+    """A flat netlist of the cell in the form that extraction gives, with its instances renamed."""
+    models = [device.unit.model for device in cell.devices]
+    lines = [f"* {cell.name}, extracted", f".subckt {cell.name} {' '.join(ports or cell.ports)}"]
+    for number in range(transistors):
+        lines.append(f"X{number} a b c d sky130_fd_pr__{models[number % len(models)]} ad=0.14 pd=1.28 w=1 l=8")
+    lines.append(f".ends {cell.name}")
+    return "\n".join(lines) + "\n"
+
+
+def test_mirror_bench_on_netlist_with_missing_symbols(benches, capsys):
+    path = netlist.CELLS / "ota_mirrors.spice"
+    path.write_text(missing_symbols(path.read_text()))
+    assert "IS MISSING" in path.read_text()
+    refused(["bench", "mirror"], capsys, "error: .*ota_mirrors.spice: the netlist of ota_mirrors has no instance XMB1")
+    assert not (benches / "runs").exists(), "ngspice ran"
+
+
+def test_mirror_bench_on_netlist_without_a_device(benches, capsys):
+    path = netlist.CELLS / "ota_mirrors.spice"
+    path.write_text(re.sub(r"(?m)^XMTP .*\n(\+.*\n)*", "", path.read_text()))
+    refused(["bench", "mirror"], capsys, "error: .*the netlist of ota_mirrors has no instance XMTP")
+    assert not (benches / "runs").exists(), "ngspice ran"
+
+
+def test_op_bench_on_netlist_without_a_core_device(benches, capsys):
+    path = netlist.CELLS / "ota.spice"
+    path.write_text(re.sub(r"(?m)^XM10 .*\n(\+.*\n)*", "", path.read_text()))
+    refused(["bench", "op"], capsys, "error: .*the netlist of ota_core has no instance XM10")
+    assert not (benches / "runs").exists(), "ngspice ran"
+
+
+@pytest.mark.parametrize("name, make, message", [
+    ("mirror", lambda cell: extracted(cell, len(cell.devices) - 1), "holds 19 transistors, fewer than the 20 devices of ota_mirrors"),
+    ("mirror", lambda cell: extracted(cell, 0), "holds 0 transistors"),
+    ("mirror", lambda cell: extracted(cell, len(cell.devices), [*cell.ports[1::-1], *cell.ports[2:]]), "gives ota_mirrors the ports vss vdd"),
+    ("mirror", lambda cell: extracted(cell, len(cell.devices), cell.ports[:-1]), "gives ota_mirrors the ports"),
+    ("mirror", lambda cell: extracted(cell, len(cell.devices)).replace(".subckt ota_mirrors", ".subckt nokit"),
+     "the netlist of ota_mirrors has no .subckt line"),
+    ("mirror", lambda cell: "", "no netlist"),
+    ("op", lambda cell: extracted(cell, len(cell.devices)).replace("ota_mirrors", "ota"), "has no .subckt line|gives ota the ports"),
+], ids=["one_short", "none", "ports_swapped", "port_lost", "other_cell", "empty", "op_mirrors_only"])
+def test_given_netlist_refused(benches, tmp_path, capsys, name, make, message):
+    path = tmp_path / "given.spice"
+    path.write_text(make(design.load()))
+    refused(["bench", name, "--netlist", str(path)], capsys, message)
+    assert not (benches / "runs").exists(), "ngspice ran"
+
+
+def test_given_netlist_at_its_limit_passes(tmp_path):
+    cell = design.load()
+    path = tmp_path / "given.spice"
+    path.write_text(extracted(cell, len(cell.devices)))
+    print(f"holding {path.name}, {len(cell.devices)} transistors, to ota_mirrors")
+    assert bench.count_transistors(path.read_text()) == len(cell.devices)
+    bench.hold("mirror", path)
+
+
+def test_schematic_netlists_pass(benches):
+    for name in ("mirror", "op"):
+        print(f"holding the schematic's netlist of the {name} bench")
+        bench.hold(name)
+
+
+def test_bench_without_ngspice(benches, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", empty_path(benches))
+    refused(["bench", "mirror"], capsys, "error: ngspice is not installed or not on PATH")
+
+
+# Bench names
+@pytest.mark.parametrize("name, message", [
+    ("../netlist/ota_core", "must be letters, digits and underscores; the benches are mirror, op"),
+    ("..", "must be letters, digits and underscores"),
+    ("mirror/..", "must be letters, digits and underscores"),
+    ("/mirror", "must be letters, digits and underscores"),
+    ("mirror.spice", "must be letters, digits and underscores"),
+    ("", "must be letters, digits and underscores"),
+    ("nosuch", "there is no bench nosuch; the benches are mirror, op"),
+    ("Mirror", "there is no bench Mirror"),
+], ids=["outside", "parent", "inside_up", "absolute", "dotted", "empty", "unknown", "case"])
+def test_bench_name_refused(benches, capsys, name, message):
+    before = snapshot(benches / "build")
+    refused(["bench", name], capsys, message)
+    assert not (benches / "runs").exists()
+    assert snapshot(benches / "build") == before
+
+
+def test_bench_name_outside_its_folder_in_a_process(tmp_path):
+    outside = design.ROOT / "build" / "netlist" / "ota_core"
+    assert not outside.exists()
+    command = [sys.executable, "-m", "trisub", "bench", "../netlist/ota_core"]
+    print(f"running {' '.join(command[1:])} in its own process")
+    done = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    print(done.stdout + done.stderr)
+    assert done.returncode == 1
+    assert [line for line in done.stderr.splitlines() if line.startswith("error:")] == [
+        "error: the bench name '../netlist/ota_core' must be letters, digits and underscores; the benches are mirror, op"]
+    assert "Traceback" not in done.stderr
+    assert not outside.exists()
+
+
+def test_bench_names_follow_the_schematics():
+    print(f"benches: {bench.known()}")
+    assert bench.known() == sorted(path.stem for path in (design.ROOT / "xschem" / "benches").glob("*.sch"))
+    assert bench.known() == ["mirror", "op"]

@@ -5,9 +5,10 @@ import math
 import re
 from pathlib import Path
 
-from trisub import spice
+from trisub import design, spice
 from trisub.cli import progress
 from trisub.design import ROOT
+from trisub.netlist import NetlistError, benches, check_cell, check_ota, subcircuit
 from trisub.sizing import corners as specification
 
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
@@ -28,12 +29,32 @@ FIGURES = {
 # Cell netlist of each bench, the mirror network's where none is given
 NETLISTS = {"op": OTA_NETLIST}
 
+# Benches that run on the top level rather than on ota_mirrors
+TOP_LEVEL = {"op"}
+
+# Transistor of the kit on an instance line, whatever the instance is called
+TRANSISTOR = re.compile(r"(?mi)^[xm]\S*\s[^\n]*?\ssky130_fd_pr__[np]fet_\w+")
+
 # Values that the mirror bench sets once in its control block
 MIRROR_SETTINGS = ("tail_ratio", "sink_ratio", "tail_low", "tail_margin", "tail_offset", "sink_low", "sink_nominal", "sink_high")
 
 
 class BenchError(RuntimeError):
     pass
+
+
+def known():
+    """The names of the benches, one for each schematic in xschem/benches."""
+    return [path.stem for path in benches()]
+
+
+def check_name(name):
+    """Refuse a bench name that is not a plain name or not one of the benches, before any folder is made."""
+    names = ", ".join(known()) or "none"
+    if not re.fullmatch(r"[A-Za-z0-9_]+", name):
+        raise BenchError(f"the bench name {name!r} must be letters, digits and underscores; the benches are {names}")
+    if name not in known():
+        raise BenchError(f"there is no bench {name}; the benches are {names}")
 
 
 def corners(path=LIMITS):
@@ -80,8 +101,44 @@ def drop_subcircuits(deck, names):
     return "\n".join(kept) + "\n"
 
 
+def count_transistors(text):
+    """The number of instance lines of the kit's transistors, continuation lines joined."""
+    return len(TRANSISTOR.findall(re.sub(r"\n\+", " ", text)))
+
+
+def hold(name, netlist=None):
+    """Refuse a cell netlist that does not carry the design of the bench's cell, before ngspice runs.
+
+    The schematic's netlist must match the design tables as trisub netlist checks it. Extraction
+    flattens and renames the instances, so a netlist given with --netlist must only define the cell
+    with its ports in order and hold at least as many transistors as the design has devices.
+    """
+    path = Path(netlist or NETLISTS.get(name, NETLIST))
+    text = cell_netlist(path)
+    try:
+        if name in TOP_LEVEL:
+            cell = design.load_ota()
+            check, devices = check_ota, sum(len(part.devices) for part in cell.cells)
+        else:
+            cell = design.load()
+            check, devices = check_cell, len(cell.devices)
+        if netlist is None:
+            check(path.read_text(), cell)
+            return
+        ports, _ = subcircuit(text, cell.name)
+    except (NetlistError, design.DesignError) as error:
+        raise BenchError(f"{path}: {error}") from None
+
+    # Hold a given netlist to the ports and the number of transistors only
+    if ports != cell.ports:
+        raise BenchError(f"{path} gives {cell.name} the ports {' '.join(ports)}, not {' '.join(cell.ports)}")
+    if (found := count_transistors(text)) < devices:
+        raise BenchError(f"{path} holds {found} transistors, fewer than the {devices} devices of {cell.name}")
+
+
 def compose(name, corner, netlist=None, decks=DECKS, limits=LIMITS):
     """The deck of one bench at one corner, with its models and cells, and the text of the cells."""
+    check_name(name)
     netlist = netlist or NETLISTS.get(name, NETLIST)
     table = corners(limits)
     if corner not in table:
@@ -156,15 +213,20 @@ def run(name, corner=DEFAULT_CORNER, netlist=None, folder=None, decks=DECKS, lim
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="trisub bench", description="run a bench deck outside sign-off at one corner")
+    parser = argparse.ArgumentParser(prog="trisub bench", description="run a bench deck outside sign-off at one corner",
+                                     epilog=f"benches, one for each schematic in xschem/benches: {', '.join(known()) or 'none'}")
     parser.add_argument("name", help="bench deck build/benches/NAME.spice")
     parser.add_argument("--corner", default=DEFAULT_CORNER,
                         help=f"corner name of the locked specification, {LIMITS.relative_to(ROOT)} (default {DEFAULT_CORNER})")
     parser.add_argument("--netlist", type=Path,
                         help="cell netlist (default: the schematic's, build/netlist/ota.spice for op and ota_mirrors.spice for the others)")
     args = parser.parse_args(argv)
+
+    # Check the name and the cell netlist before any run folder is made
+    check_name(args.name)
+    hold(args.name, args.netlist)
     progress(f"running {args.name} at {args.corner} on {args.netlist or NETLISTS.get(args.name, NETLIST)}")
-    figures = run(args.name, args.corner, args.netlist)
+    figures = run(args.name, args.corner, args.netlist, decks=DECKS, limits=LIMITS)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     return 0
