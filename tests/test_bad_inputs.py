@@ -1,5 +1,7 @@
 """Bad input tests"""
 
+import errno
+import os
 import re
 import shutil
 import subprocess
@@ -303,3 +305,35 @@ def test_bench_names_follow_the_schematics():
     print(f"benches: {bench.known()}")
     assert bench.known() == sorted(path.stem for path in (design.ROOT / "xschem" / "benches").glob("*.sch"))
     assert bench.known() == ["mirror", "op"]
+
+
+# Read-only build folders
+def test_read_only_netlist_folder(project, monkeypatch, capsys):
+    # Stand a file where the build folder should be, because a root user can write into any folder
+    blocked = project / "blocked"
+    blocked.write_text("")
+    monkeypatch.setattr(netlist, "CELLS", blocked / "netlist")
+    refused(["netlist"], capsys, r"error: .*blocked: (File exists|Not a directory)$")
+
+
+def test_bench_run_folder_blocked(benches, capsys, monkeypatch):
+    blocked = benches / "blocked"
+    blocked.write_text("")
+    monkeypatch.setattr(bench, "RUNS", blocked / "bench")
+    refused(["bench", "mirror"], capsys, r"error: .*blocked/bench/mirror/tt27_1v20: Not a directory")
+
+
+def test_bench_run_folder_read_only(benches, capsys, monkeypatch):
+    # Refuse the write as a read-only folder would, because a root user can write into any folder
+    def read_only(folder):
+        raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(folder))
+
+    monkeypatch.setattr(spice, "prepare", read_only)
+    refused(["bench", "mirror"], capsys, r"error: .*runs/mirror/tt27_1v20: Permission denied$")
+
+
+def test_compensation_run_folder_blocked(tmp_path, capsys, monkeypatch):
+    blocked = tmp_path / "blocked"
+    blocked.write_text("")
+    monkeypatch.setattr(linear_deck, "FOLDER", blocked)
+    refused(["compensation", "--check", str(POINT)], capsys, r"error: .*Not a directory.*blocked/design_point")

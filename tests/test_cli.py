@@ -1,8 +1,11 @@
 """Command line tests"""
 
+import errno
+import os
+
 import pytest
 
-from trisub import cli, design, layout
+from trisub import bench, cli, design, layout
 
 TABLES = design.ROOT / "tests" / "cases" / "mirror_bench" / "tables"
 
@@ -87,3 +90,25 @@ def test_a_bug_keeps_its_traceback(monkeypatch, capsys):
     with pytest.raises(KeyError, match="stand-in bug"):
         cli.main(["layout"])
     assert "error:" not in capsys.readouterr().err
+
+
+def test_file_system_error_gives_one_line(monkeypatch, capsys):
+    def read_only(argv):
+        raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(design.ROOT / "build" / "bench"))
+
+    monkeypatch.setattr(bench, "main", read_only)
+    print("running trisub bench with a stand-in read-only build/bench")
+    assert cli.main(["bench", "mirror"]) == 1
+    printed = capsys.readouterr().err
+    print(printed)
+    assert [line for line in printed.splitlines() if line.startswith("error:")] == ["error: build/bench: Permission denied"]
+    assert "Traceback" not in printed
+
+
+def test_file_system_error_without_a_path(monkeypatch, capsys):
+    def broken(argv):
+        raise OSError("stand-in failure")
+
+    monkeypatch.setattr(bench, "main", broken)
+    assert cli.main(["bench", "mirror"]) == 1
+    assert "error: stand-in failure" in capsys.readouterr().err

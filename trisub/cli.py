@@ -4,6 +4,9 @@ import argparse
 import importlib
 import sys
 import time
+from pathlib import Path
+
+from trisub.design import ROOT
 
 COMMANDS = {
     "schematic": ("trisub.schematic", "write the xschem schematic of ota_mirrors from its sizes"),
@@ -26,6 +29,15 @@ def progress(text, source="trisub"):
 def project_error(error):
     """True for an error class of the trisub package, which reports bad input rather than a bug."""
     return type(error).__module__.split(".")[0] == "trisub"
+
+
+def file_error(error):
+    """One line for an error of the file system, such as a read-only build folder, with the path it names."""
+    if not error.filename:
+        return str(error)
+    path = Path(error.filename)
+    shown = path.relative_to(ROOT) if path.is_absolute() and path.is_relative_to(ROOT) else path
+    return f"{shown}: {error.strerror or error}"
 
 
 def asks_for_help(arguments):
@@ -70,9 +82,13 @@ def main(argv=None):
     try:
         status = module.main(argv[1:]) or 0
     except Exception as error:
-        if not project_error(error):
+        if project_error(error):
+            text = str(error)
+        elif isinstance(error, OSError):
+            text = file_error(error)
+        else:
             raise
-        text = "; ".join(line.strip() for line in str(error).splitlines() if line.strip())
+        text = "; ".join(line.strip() for line in text.splitlines() if line.strip())
         print(f"error: {text}", file=sys.stderr, flush=True)
         status = 1
     progress(f"{args.command} ended with status {status} after {time.monotonic() - started:.1f} s")
