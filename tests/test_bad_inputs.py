@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from trisub import bench, cli, design, netlist, spice
-from trisub.sizing import linear_deck, passives
+from trisub.sizing import linear_deck, passives, report
 
 POINT = Path(__file__).parent / "cases" / "prediction" / "design_point.toml"
 
@@ -337,3 +337,13 @@ def test_compensation_run_folder_blocked(tmp_path, capsys, monkeypatch):
     blocked.write_text("")
     monkeypatch.setattr(linear_deck, "FOLDER", blocked)
     refused(["compensation", "--check", str(POINT)], capsys, r"error: .*Not a directory.*blocked/design_point")
+
+
+# Missing output folders
+@pytest.mark.parametrize("task", [["--example", str(report.EXAMPLE)], ["--check", str(POINT)]], ids=["example", "check"])
+def test_compensation_out_folder_missing(tmp_path, capsys, monkeypatch, task):
+    monkeypatch.setattr(linear_deck, "FOLDER", tmp_path / "linear")
+    out = tmp_path / "absent" / "report.txt"
+    refused(["compensation", *task, "--out", str(out)], capsys, "error: there is no folder .*absent for --out")
+    assert not (tmp_path / "absent").exists()
+    assert not (tmp_path / "linear").exists(), "ngspice ran"

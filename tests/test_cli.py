@@ -50,6 +50,34 @@ def test_command_help_prints_no_progress(command, capsys):
     assert "started" not in printed and "ended" not in printed
 
 
+def test_help_names_what_schematic_writes(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["--help"])
+    printed = capsys.readouterr().out
+    print(printed)
+    line = next(line for line in printed.splitlines() if line.startswith("  schematic "))
+    assert "schematics of ota_mirrors, ota_core and ota" in line and "symbols of ota_core and ota" in line
+
+
+def test_bench_help_lists_the_benches(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["bench", "--help"])
+    printed = " ".join(capsys.readouterr().out.split())
+    print(printed)
+    names = sorted(path.stem for path in (design.ROOT / "xschem" / "benches").glob("*.sch"))
+    assert names == ["mirror", "op"]
+    assert f"benches, one for each schematic in xschem/benches: {', '.join(names)}" in printed
+
+
+def test_compensation_help_names_the_example(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["compensation", "--help"])
+    printed = " ".join(capsys.readouterr().out.split())
+    print(printed)
+    assert "committed as tests/fixtures/thesis_worked_example.toml" in printed
+    assert (design.ROOT / "tests" / "fixtures" / "thesis_worked_example.toml").is_file()
+
+
 def test_layout_help_names_the_drc_run(capsys):
     with pytest.raises(SystemExit):
         cli.main(["layout", "-h"])

@@ -9,7 +9,7 @@ from pathlib import Path
 from trisub.design import ROOT
 
 COMMANDS = {
-    "schematic": ("trisub.schematic", "write the xschem schematic of ota_mirrors from its sizes"),
+    "schematic": ("trisub.schematic", "write the xschem schematics of ota_mirrors, ota_core and ota, and the symbols of ota_core and ota, from the sizes"),
     "netlist": ("trisub.netlist", "netlist the schematics and benches with xschem into build/"),
     "layout": ("trisub.layout", "write the Magic script of ota_mirrors and run Magic to make its GDS"),
     "check-layout": ("trisub.checklayout", "check the common-centroid arrays and dummies in the GDS"),

@@ -8,6 +8,8 @@ from trisub.cli import progress
 from trisub.design import ROOT
 from trisub.sizing import equations, example, linear_deck, prediction
 
+EXAMPLE = ROOT / "tests" / "fixtures" / "thesis_worked_example.toml"
+
 
 class ReportError(RuntimeError):
     pass
@@ -69,10 +71,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="trisub compensation", description="Compare the compensation equations with the "
                                      "thesis's worked example, or the small-signal prediction with ngspice at a design point")
     task = parser.add_mutually_exclusive_group(required=True)
-    task.add_argument("--example", type=Path, metavar="FILE", help="the worked example's values as printed in the thesis")
+    task.add_argument("--example", type=Path, metavar="FILE",
+                      help=f"the worked example's values as printed in the thesis, committed as {EXAMPLE.relative_to(ROOT)}")
     task.add_argument("--check", type=Path, metavar="FILE", help="a design point (stage values, C_c and R_c) to run in ngspice")
     parser.add_argument("--out", type=Path, metavar="FILE", help="write the report here instead of to standard output")
     args = parser.parse_args(argv)
+    if args.out and not args.out.parent.is_dir():
+        raise ReportError(f"there is no folder {args.out.parent} for --out {args.out}")
 
     if args.example:
         rows = example.compare(example.load(args.example))
