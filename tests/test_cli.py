@@ -1,8 +1,11 @@
 """Command line tests"""
 
+import errno
+import os
+
 import pytest
 
-from trisub import cli, design, layout
+from trisub import bench, cli, design, layout
 
 TABLES = design.ROOT / "tests" / "cases" / "mirror_bench" / "tables"
 
@@ -47,6 +50,34 @@ def test_command_help_prints_no_progress(command, capsys):
     assert "started" not in printed and "ended" not in printed
 
 
+def test_help_names_what_schematic_writes(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["--help"])
+    printed = capsys.readouterr().out
+    print(printed)
+    line = next(line for line in printed.splitlines() if line.startswith("  schematic "))
+    assert "schematics of ota_mirrors, ota_core and ota" in line and "symbols of ota_core and ota" in line
+
+
+def test_bench_help_lists_the_benches(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["bench", "--help"])
+    printed = " ".join(capsys.readouterr().out.split())
+    print(printed)
+    names = sorted(path.stem for path in (design.ROOT / "xschem" / "benches").glob("*.sch"))
+    assert names == ["mirror", "op"]
+    assert f"benches, one for each schematic in xschem/benches: {', '.join(names)}" in printed
+
+
+def test_compensation_help_names_the_example(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["compensation", "--help"])
+    printed = " ".join(capsys.readouterr().out.split())
+    print(printed)
+    assert "committed as tests/fixtures/thesis_worked_example.toml" in printed
+    assert (design.ROOT / "tests" / "fixtures" / "thesis_worked_example.toml").is_file()
+
+
 def test_layout_help_names_the_drc_run(capsys):
     with pytest.raises(SystemExit):
         cli.main(["layout", "-h"])
@@ -87,3 +118,25 @@ def test_a_bug_keeps_its_traceback(monkeypatch, capsys):
     with pytest.raises(KeyError, match="stand-in bug"):
         cli.main(["layout"])
     assert "error:" not in capsys.readouterr().err
+
+
+def test_file_system_error_gives_one_line(monkeypatch, capsys):
+    def read_only(argv):
+        raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(design.ROOT / "build" / "bench"))
+
+    monkeypatch.setattr(bench, "main", read_only)
+    print("running trisub bench with a stand-in read-only build/bench")
+    assert cli.main(["bench", "mirror"]) == 1
+    printed = capsys.readouterr().err
+    print(printed)
+    assert [line for line in printed.splitlines() if line.startswith("error:")] == ["error: build/bench: Permission denied"]
+    assert "Traceback" not in printed
+
+
+def test_file_system_error_without_a_path(monkeypatch, capsys):
+    def broken(argv):
+        raise OSError("stand-in failure")
+
+    monkeypatch.setattr(bench, "main", broken)
+    assert cli.main(["bench", "mirror"]) == 1
+    assert "error: stand-in failure" in capsys.readouterr().err
