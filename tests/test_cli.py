@@ -140,3 +140,16 @@ def test_file_system_error_without_a_path(monkeypatch, capsys):
     monkeypatch.setattr(bench, "main", broken)
     assert cli.main(["bench", "mirror"]) == 1
     assert "error: stand-in failure" in capsys.readouterr().err
+
+
+def test_interrupt_gives_one_line(monkeypatch, capsys):
+    def interrupted(argv):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(bench, "main", interrupted)
+    print("running trisub bench with a stand-in that is interrupted")
+    assert cli.main(["bench", "mirror"]) == 130
+    printed = capsys.readouterr().err
+    print(printed)
+    assert [line for line in printed.splitlines() if line.startswith("error:")] == ["error: bench was interrupted"]
+    assert "Traceback" not in printed

@@ -163,7 +163,7 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch, point):
     empty = tmp_path / "bin"
     empty.mkdir()
     monkeypatch.setenv("PATH", str(empty))
-    with pytest.raises(PredictionError, match="ngspice cannot be started"):
+    with pytest.raises(spice.SpiceError, match="not installed or not on PATH"):
         linear_deck.simulate(*point, tmp_path / "run")
 
 

@@ -16,7 +16,7 @@ DECKS = ROOT / "build" / "benches"
 NETLIST = ROOT / "build" / "netlist" / "ota_mirrors.spice"
 OTA_NETLIST = ROOT / "build" / "netlist" / "ota.spice"
 RUNS = ROOT / "build" / "bench"
-DEFAULT_CORNER = "tt27_1v20"
+DEFAULT_CORNER = specification.NOMINAL
 
 # Figures that each bench must print
 FIGURES = {

@@ -91,6 +91,9 @@ def main(argv=None):
         text = "; ".join(line.strip() for line in text.splitlines() if line.strip())
         print(f"error: {text}", file=sys.stderr, flush=True)
         status = 1
+    except KeyboardInterrupt:
+        print(f"error: {args.command} was interrupted", file=sys.stderr, flush=True)
+        status = 130
     progress(f"{args.command} ended with status {status} after {time.monotonic() - started:.1f} s")
     return status
 

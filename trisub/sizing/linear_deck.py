@@ -100,12 +100,7 @@ def read(text):
 
 
 def simulate(stage, cc, rc, folder):
-    text = deck(stage, cc, rc)
-    try:
-        printed = spice.run(text, folder, "ac")
-    except OSError as error:
-        raise PredictionError(f"ngspice cannot be started: {error}") from None
-    return read(printed)
+    return read(spice.run(deck(stage, cc, rc), folder, "ac"))
 
 
 def load_point(path):

@@ -414,8 +414,6 @@ def run(corner, cells_folder=CELLS, folder=None, devices=None, nodes=None, setti
         printed = spice.run(text, folder, DECK)
     except spice.SpiceError as error:
         raise OperatingError(f"{corner.name}: {error} (its log is {log})") from None
-    except OSError as error:
-        raise OperatingError(f"{corner.name}: ngspice cannot be started: {error}") from None
     try:
         sample_ramp(sweep, nodes, corner, settings)
         point = read(printed, sweep, devices, nodes, settings)
