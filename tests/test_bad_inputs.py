@@ -336,7 +336,7 @@ def test_compensation_run_folder_blocked(tmp_path, capsys, monkeypatch):
     blocked = tmp_path / "blocked"
     blocked.write_text("")
     monkeypatch.setattr(linear_deck, "FOLDER", blocked)
-    refused(["compensation", "--check", str(POINT)], capsys, r"error: .*Not a directory.*blocked/design_point")
+    refused(["compensation", "--check", str(POINT)], capsys, r"error: .*blocked/design_point: Not a directory$")
 
 
 # Missing output folders
