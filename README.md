@@ -98,7 +98,7 @@ Generated files go to `build/` and are never committed. Every command writes its
 | schematic netlists of the three cells, from `trisub netlist` | `build/netlist/ota_mirrors.spice`, `build/netlist/ota_core.spice`, `build/netlist/ota.spice` |
 | bench decks, from `trisub netlist` | `build/benches/NAME.spice` |
 | run folders of `trisub bench` (deck, cell netlist, ngspice log) | `build/bench/NAME/CORNER/` |
-| working files of `trisub size`: the design tables, schematics and netlists of the current pass, the operating-point run of each corner and the characterisation of the MIM capacitor and the poly resistor | `build/sizing/` |
+| working files of `trisub size`: the design tables, schematics and netlists of the current pass, the operating-point run of each corner, the characterisation of the MIM capacitor and the poly resistor, a record of each pass (`pass_N.toml`), and the outputs of the converged run before they are moved into place (`final/`) | `build/sizing/` |
 | AC decks of `trisub compensation --check` | `build/sizing/linear/NAME/` |
 | run folders of `trisub sweep` | `build/sweep/` |
 | Magic script, cells and GDS of `ota_mirrors`, from `trisub layout` | `build/layout/` (`ota_mirrors.tcl`, the `.mag` cells, `ota_mirrors.gds`) |
