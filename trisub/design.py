@@ -24,6 +24,12 @@ JOINS = ["itail", "isink1", "isink2", "vbn", "vcn", "vcp", "vsw"]
 INSTANCES = {"xmirrors": "ota_mirrors", "xcore": "ota_core"}
 
 
+def relative(path):
+    """A path as the project's own where it lies in the project, else in full."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 @dataclasses.dataclass(frozen=True)
 class Unit:
     name: str

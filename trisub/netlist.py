@@ -222,11 +222,6 @@ def write_cells(folder=CELLS, schematics=XSCHEM, mirrors_path=design.MIRRORS, co
     return [Path(folder) / name for name in names]
 
 
-def shown(path):
-    path = Path(path)
-    return str(path.relative_to(design.ROOT)) if path.is_relative_to(design.ROOT) else str(path)
-
-
 def main(argv):
     parser = argparse.ArgumentParser(prog="trisub netlist", description="netlist the schematics and benches with xschem into build/")
     parser.parse_args(argv)
@@ -249,5 +244,5 @@ def main(argv):
         shutil.rmtree(cells, ignore_errors=True)
         shutil.rmtree(decks, ignore_errors=True)
     for path in written:
-        progress(f"wrote {shown(path)}")
+        progress(f"wrote {design.relative(path)}")
     return 0

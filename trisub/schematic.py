@@ -309,11 +309,6 @@ def write_ota(ota, symbols, source):
     return "\n".join(lines) + "\n"
 
 
-def relative(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(design.ROOT)) if path.is_relative_to(design.ROOT) else str(path)
-
-
 def write_all(mirrors_path=design.MIRRORS, core_path=design.CORE, folder=XSCHEM, sources=None):
     """Write the schematics of ota_mirrors, ota_core and ota and the symbols of ota_core and ota, and return their paths.
 
@@ -322,7 +317,7 @@ def write_all(mirrors_path=design.MIRRORS, core_path=design.CORE, folder=XSCHEM,
     folder = Path(folder)
     ota = design.load_ota(mirrors_path, core_path)
     mirrors, core = ota.instances["xmirrors"], ota.instances["xcore"]
-    mirrors_source, core_source = sources or (relative(mirrors_path), relative(core_path))
+    mirrors_source, core_source = sources or (design.relative(mirrors_path), design.relative(core_path))
 
     # Build every text before writing any, so a refused table leaves the folder as it was
     try:
@@ -358,5 +353,5 @@ def main(argv):
     parser.add_argument("--output", type=Path, default=XSCHEM, help="folder for the schematics and symbols (default xschem)")
     args = parser.parse_args(argv)
     for path in write_all(args.design, args.core, args.output):
-        progress(f"wrote {relative(path)}")
+        progress(f"wrote {design.relative(path)}")
     return 0

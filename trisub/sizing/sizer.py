@@ -216,13 +216,14 @@ def main(argv):
     reports = stage_outputs(targets, result, args.report, staged)
     for path, source in staged.items():
         shutil.move(source, path)
+
+    # Netlist again from xschem/, because each netlist names the schematic it was made from
     netlist.write_cells()
 
     misses = [check for entry in reports for check in entry.checks if not check.holds]
     progress(f"converged in {len(result.history)} passes; wrote {design.CORE.name}, {design.MIRRORS.name}, the schematics and {args.report.name}")
     for check in misses:
         progress(f"miss at {check.corner}: {check.name} {check.value:.6g} {check.unit} against {check.limit:.6g} {check.unit}")
-    shown = args.report.resolve()
-    shown = shown.relative_to(design.ROOT) if shown.is_relative_to(design.ROOT) else shown
-    progress(f"{len(misses)} checks miss, listed in the Misses section of {shown}" if misses else "every check holds at every corner")
+    progress(f"{len(misses)} checks miss, listed in the Misses section of {design.relative(args.report)}" if misses
+             else "every check holds at every corner")
     return 0
