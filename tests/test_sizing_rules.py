@@ -164,3 +164,43 @@ def test_saturation_voltage_against_simulation(tmp_path):
         print(f"  {label}: {value * 1e3:.2f} mV")
         assert abs(value - simulated) > SATURATION_TOLERANCE, label
     assert found == pytest.approx(simulated, abs=SATURATION_TOLERANCE)
+
+
+# ---------------------------------------------------------------- inversion level
+
+
+def test_inversion_level_gives_the_gm_id_of_n_by_hand():
+    vds, level = 0.6, 0.7
+    curve = table.load(MODEL, "tt", 27).curve(LENGTH, WIDTH, vds)
+    thermal = 1.380649e-23 * (27 + 273.15) / 1.602176634e-19
+    n = 1 / (thermal * float(numpy.nanmax(curve.values["gm"] / curve.values["id"])))
+    wanted = level / (n * thermal)
+    found = rules.level_gm_id(MODEL, "tt", 27, WIDTH, LENGTH, vds, level)
+    print(f"{MODEL} {WIDTH}/{LENGTH} at level {level}: n {n:.4f} by hand, gm/ID {wanted:.4f} S/A by hand, {found:.4f} S/A from the rule")
+    assert found == pytest.approx(wanted, rel=1e-3)
+
+    # Size one finger at that gm/ID and read its gm/ID back from the table
+    current = rules.finger_current(MODEL, "tt", 27, WIDTH, LENGTH, vds, found)
+    back = rules.point_at_current(MODEL, "tt", 27, WIDTH, LENGTH, vds, current).gm_id
+    print(f"one finger at {current * 1e9:.4g} nA reads {back:.4f} S/A")
+    assert back == pytest.approx(wanted, rel=1e-2)
+
+
+@pytest.mark.parametrize("level", [0.0, 1.0, -0.3, 1.2, math.nan])
+def test_level_outside_zero_to_one_is_refused(level):
+    print(f"inversion level {level}")
+    with pytest.raises(RuleError, match="must lie between 0 and 1"):
+        rules.level_gm_id(MODEL, "tt", 27, WIDTH, LENGTH, 0.6, level)
+
+
+def test_level_just_under_one_is_taken():
+    found = rules.level_gm_id(MODEL, "tt", 27, WIDTH, LENGTH, 0.6, 0.999)
+    peak = table.load(MODEL, "tt", 27).curve(LENGTH, WIDTH, 0.6).maximum()[0]
+    print(f"level 0.999 gives {found:.4f} S/A against the curve's maximum {peak:.4f} S/A")
+    assert found == pytest.approx(0.999 * peak, rel=1e-9)
+
+
+def test_level_of_a_device_without_its_table_is_refused():
+    print("an inversion level at a length under the tables' least")
+    with pytest.raises(RuleError, match="no slope factor"):
+        rules.level_gm_id(MODEL, "tt", 27, WIDTH, 0.01, 0.6, 0.5)

@@ -41,17 +41,30 @@ def qfg_capacitance(targets, ops, corners, passive_table):
     return wanted
 
 
-def solve_compensation(targets, smalls, corners, passive_table, passives):
-    """C_c and R_c from the full-model solve at every corner and crossing, with the nominal corner's stage as nominal.
+def margin_targets(targets, corners, lock, crossing_pm):
+    """The phase margin that each corner must keep on the schematic: the design target at the lock's corners, the row at the crossings."""
+    return {corner.name: targets.compensation["phase_margin_deg"] if corner.name in lock else crossing_pm for corner in corners}
 
-    Each stage is the follower's loop, with the follower's input beside the load, as the loop bench
-    measures it.
-    """
+
+def loop_stages(targets, smalls, corners, passive_table, passives, extraction_share=0.0):
+    """The follower's loop at every corner, with the follower's input beside the load, as the loop bench measures it."""
     stages = []
     for corner in corners:
         cc_scale, rc_scale = passive_scales(corner, passive_table, passives)
         stages.append(smalls[corner.name].stage(load=targets.c_load, loop=True, cc_scale=cc_scale, rc_scale=rc_scale,
-                                                extraction_share=targets.compensation["extraction_share"]))
+                                                extraction_share=extraction_share))
+    return stages
+
+
+def solve_compensation(targets, smalls, corners, passive_table, passives, wanted):
+    """C_c and R_c from the full-model solve at every corner and crossing, each held to its own target in wanted."""
+    stages = loop_stages(targets, smalls, corners, passive_table, passives)
     nominal = next(stage for stage in stages if stage.name == NOMINAL)
-    cc, rc, predictions = prediction.solve(stages, targets.compensation["phase_margin_deg"], nominal)
+    cc, rc, predictions = prediction.solve(stages, wanted, nominal)
     return cc, rc, {found.name: found for found in predictions}
+
+
+def predict_at(targets, smalls, corners, passive_table, passives, cc, rc, extraction_share=0.0):
+    """The model's prediction at every corner for a drawn C_c and R_c."""
+    stages = loop_stages(targets, smalls, corners, passive_table, passives, extraction_share)
+    return {stage.name: prediction.predict(stage, cc, rc) for stage in stages}

@@ -12,8 +12,9 @@ from trisub.sizing.topology import SizingError
 # Pelgrom coefficients of V_T mismatch, in V um
 A_VT = {"nfet_01v8_lvt": 5.46e-3, "pfet_01v8_lvt": 10.9e-3}
 
-# The corner at which the V_SD floors carry the mismatch margin
+# The corner at which the V_SD floors of the top mirror and its cascodes carry the mismatch margin
 MISMATCH_CORNER = "ss85_1v08"
+TOP = ("M7", "M7C", "M8", "M8C")
 
 
 def device_area(cell_device):
@@ -26,6 +27,30 @@ class CornerReport:
     checks: list
     ranges: dict
     values: dict
+
+
+def source_drain(sweep, vdd):
+    """V_SD (V_DS for M6) over the sweep and the drain current of the top mirror, its cascodes and M6.
+
+    M6 carries M8C's current, because node A feeds only M9's gate beside them.
+    """
+    return {
+        "M7": (vdd - sweep.nodes["p1"], sweep.currents["M7"]),
+        "M7C": (sweep.nodes["p1"] - sweep.nodes["b"], sweep.currents["M8C"]),
+        "M8": (vdd - sweep.nodes["p2"], sweep.currents["M8"]),
+        "M8C": (sweep.nodes["p2"] - sweep.nodes["a"], sweep.currents["M8C"]),
+        "M6": (sweep.nodes["a"] - sweep.nodes["isink2"], sweep.currents["M8C"]),
+    }
+
+
+def headroom_margins(op, corner, device, fraction):
+    """The least V_SD over the sweep less the device's own saturation voltage, for M7C, M8C and M6 at one corner, in V."""
+    found = {}
+    for name, (vsd, current) in source_drain(op.sweep, corner.vdd).items():
+        if name in ("M7C", "M8C", "M6"):
+            saturation = saturation_of(name, device[name].unit, corner, numpy.abs(current).max(), device[name].fingers, fraction)
+            found[name] = float(checks.finite(vsd, f"{corner.name} V_SD of {name}").min()) - saturation
+    return found
 
 
 def saturation_of(name, unit, corner, current, fingers, fraction):
@@ -53,16 +78,10 @@ def corner_report(targets, result, corner, core, mirrors):
     # V_SD of the top mirror and its cascodes against each device's own saturation voltage at its largest current
     sigma = A_VT[device["M8C"].unit.model] * math.sqrt(1 / device_area(device["M8C"]) + 1 / device_area(device["MB7"]))
     margin = limits["mismatch_sigmas"] * sigma if corner.name == MISMATCH_CORNER else 0.0
-    source_drain = {
-        "M7": (vdd - sweep.nodes["p1"], sweep.currents["M7"]),
-        "M7C": (sweep.nodes["p1"] - sweep.nodes["b"], sweep.currents["M8C"]),
-        "M8": (vdd - sweep.nodes["p2"], sweep.currents["M8"]),
-        "M8C": (sweep.nodes["p2"] - sweep.nodes["a"], sweep.currents["M8C"]),
-    }
     saturations = {}
-    for name, (vsd, current) in source_drain.items():
+    for name, (vsd, current) in source_drain(sweep, vdd).items():
         saturations[name] = saturation_of(name, device[name].unit, corner, numpy.abs(current).max(), device[name].fingers, fraction)
-        found.append(checks.saturation(corner.name, name, vsd, saturations[name], margin))
+        found.append(checks.saturation(corner.name, name, vsd, saturations[name], margin if name in TOP else 0.0))
 
     # MTP when the switch carries the most of the tail
     top = int(numpy.argmax(sweep.input))

@@ -86,6 +86,21 @@ def specification(path=LIMITS):
     return found
 
 
+def row_limit(name, bound, path=LIMITS):
+    """The min or max of one row of the locked specification."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise CornerError(f"cannot read the rows from {path}: {error.strerror or error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{path} is not valid TOML: {error}") from None
+    rows = [entry for entry in data.get("spec", []) if isinstance(entry, dict) and entry.get("name") == name]
+    if len(rows) != 1:
+        raise CornerError(f"{path} has {len(rows)} rows {name}, not one")
+    return _number(rows[0], bound, f"{path}: row {name}")
+
+
 def every(path=LIMITS):
     """The corners of the specification and then the crossings."""
     found = specification(path)

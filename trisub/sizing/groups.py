@@ -1,5 +1,7 @@
 """Group sizing rules"""
 
+import math
+
 from trisub.bisection import bisect
 from trisub.gmid import table
 from trisub.sizing import rules
@@ -7,6 +9,9 @@ from trisub.sizing.topology import SizingError
 
 # The replica MSR carries this share of the reference (MB9 against the V_BN diode)
 REPLICA_SHARE = 0.5
+
+# A level that asks for fewer fingers than this takes one
+LEAST_FINGERS = 0.5
 
 # The NMOS pair's tail ratio is searched inside these bounds
 RATIO_RANGE = (0.2, 2.0)
@@ -33,10 +38,29 @@ def gm_at(group, fingers, current, vds, vsb, corner):
     return rules.point_at_current(group.model, *corner, group.w, group.l, vds, current / fingers, vsb).gm_id * current
 
 
-def fingers_at_gm_id(group, current, vds, corner, vsb=0.0, name=None):
+def group_gm_id(group, vds, corner, vsb=0.0, level=None):
+    """The gm/ID that a group's inversion level, or the level given, asks for at its bias."""
     vds, vsb = table_bias(group, vds, vsb, corner)
-    per_finger = rules.finger_current(group.model, *corner, group.w, group.l, vds, group.gm_id, vsb)
-    return rules.fingers_for(current, per_finger, name or group.name)
+    return rules.level_gm_id(group.model, *corner, group.w, group.l, vds, group.level if level is None else level, vsb)
+
+
+def fingers_at_level(group, current, vds, corner, vsb=0.0, name=None, level=None, taken=None, asked=None):
+    """Fingers of a group's device at its level, noting the gm/ID taken and the unrounded count under the device's name.
+
+    A level that asks for less than half a finger takes one finger, the unit's least legal size, so
+    the device then sits at a lower gm/ID than its level, and the count asked is kept for the report.
+    """
+    name = name or group.name
+    gm_id = group_gm_id(group, vds, corner, vsb, level)
+    vds, vsb = table_bias(group, vds, vsb, corner)
+    per_finger = rules.finger_current(group.model, *corner, group.w, group.l, vds, gm_id, vsb)
+    if taken is not None:
+        taken[name] = gm_id
+    if asked is not None:
+        asked[name] = current / per_finger
+    if math.isfinite(current / per_finger) and 0 < current / per_finger < LEAST_FINGERS:
+        return 1
+    return rules.fingers_for(current, per_finger, name)
 
 
 def equal_gm_ratio(targets, mp, mn, bias):
@@ -87,22 +111,27 @@ def closest_ratio(ratio, least):
     return best[1], best[2]
 
 
-def size_core(targets, bias, mirrors, table_corners, m10_fingers=None):
-    """Finger counts of every core device, and the values of the rules that set them."""
+def size_core(targets, bias, mirrors, table_corners, m10_fingers=None, top_level=None):
+    """Finger counts of every core device, and the values of the rules that set them.
+
+    top_level replaces the top mirror's level from the targets, because the sizer lowers it for
+    the top cascodes' headroom.
+    """
     groups = targets.groups
     corner = bias.corner
     fingers = {}
-    notes = {}
+    taken, asked = {}, {}
+    notes = {"gm_id": taken, "asked": asked}
 
     # Size the input pairs, then find the tail ratio for equal gm
     side = targets.amps("tail") / 2
-    fingers["MP1"] = fingers["MP2"] = fingers_at_gm_id(groups["pair_p"], side, bias.vds["MP2"], corner, name="MP1")
+    fingers["MP1"] = fingers["MP2"] = fingers_at_level(groups["pair_p"], side, bias.vds["MP2"], corner, name="MP1", taken=taken, asked=asked)
     ratio = 0.75
     for _ in range(8):
-        mn = fingers_at_gm_id(groups["pair_n"], ratio * side, bias.vds["MN2"], corner, bias.vsb["MN2"], "MN1")
+        mn = fingers_at_level(groups["pair_n"], ratio * side, bias.vds["MN2"], corner, bias.vsb["MN2"], "MN1", taken=taken, asked=asked)
         ratio = equal_gm_ratio(targets, fingers["MP2"], mn, bias)
     fingers["MN1"] = fingers["MN2"] = mn
-    least = fingers_at_gm_id(groups["tail_n"], targets.amps("tail"), bias.vds["MSA"], corner, name="MSA")
+    least = fingers_at_level(groups["tail_n"], targets.amps("tail"), bias.vds["MSA"], corner, name="MSA", taken=taken, asked=asked)
     fingers["MSA"], fingers["MSB"] = closest_ratio(ratio, least)
     notes["tail_ratio"] = ratio
 
@@ -118,10 +147,12 @@ def size_core(targets, bias, mirrors, table_corners, m10_fingers=None):
     notes["switch_margins"] = margins
 
     # Size the cascodes and the top mirror at their middle hand-over currents
-    least = fingers_at_gm_id(groups["casc_n"], targets.amps("sink"), bias.vds["M6"], corner, bias.vsb["M6"], "M5")
+    least = fingers_at_level(groups["casc_n"], targets.amps("sink"), bias.vds["M6"], corner, bias.vsb["M6"], "M5", taken=taken, asked=asked)
     fingers["M5"] = fingers["M6"] = max(least, round(least * bias.cascode_widening))
-    fingers["M7"] = fingers["M8"] = fingers_at_gm_id(groups["top"], bias.top_current, bias.vds["M7"], corner, name="M7")
-    fingers["M7C"] = fingers["M8C"] = fingers_at_gm_id(groups["casc_p"], bias.cascode_current, bias.vds["M8C"], corner, name="M7C")
+    fingers["M7"] = fingers["M8"] = fingers_at_level(groups["top"], bias.top_current, bias.vds["M7"], corner, name="M7",
+                                                     level=top_level, taken=taken, asked=asked)
+    fingers["M7C"] = fingers["M8C"] = fingers_at_level(groups["casc_p"], bias.cascode_current, bias.vds["M8C"], corner,
+                                                       name="M7C", taken=taken, asked=asked)
 
     # Give M9 the top mirror's density, so that V_SG9 equals V_SG7
     fingers["M9"] = rules.fingers_for(targets.amps("output"), bias.top_current / fingers["M7"], "M9")

@@ -240,6 +240,10 @@ def deck(corner, devices, nodes, sweep=SWEEP, settings=None, header=None, includ
              "vin inp 0 dc {vdd/2}" + (" " + ramp_source(corner, settings) if ramp else ""),
              "xdut vdd 0 inp out out ibias ota",
              f"cload out 0 {settings.load:g}",
+
+             # Start the solve with the output at the input, because gmin stepping from an unguided start has
+             # landed the follower in a state with node a below ground and nc floating
+             ".nodeset v(out)={vdd/2}",
              ".control",
              "set numdgt = 12",
              "save all " + " ".join(by_name[name].vector("id") for name in SWEPT)]

@@ -242,19 +242,28 @@ def worst(predictions):
 
 
 def solve(stages, target_pm_deg, nominal=None):
-    """The least drawn C_c, with R_c = (C_L + C_c) / (g_m2 C_c) at the nominal stage, whose worst phase margin meets the target.
+    """The least drawn C_c, with R_c = (C_L + C_c) / (g_m2 C_c) at the nominal stage, at which every stage meets its target.
 
+    target_pm_deg is one phase margin for every stage, or a mapping of stage names to each one's own.
     Returns (C_c, R_c, the prediction of each stage). The nominal stage is the first unless named.
     """
     stages = list(stages)
     if not stages:
         raise PredictionError("no stages to solve for")
-    (target,) = checked(target_pm_deg=target_pm_deg)
+    if isinstance(target_pm_deg, dict):
+        if missing := [stage.name for stage in stages if stage.name not in target_pm_deg]:
+            raise PredictionError(f"no phase-margin target for {missing[0]}")
+        wanted = {stage.name: checked(target_pm_deg=target_pm_deg[stage.name])[0] for stage in stages}
+    else:
+        (target,) = checked(target_pm_deg=target_pm_deg)
+        wanted = {stage.name: target for stage in stages}
+    if high := [name for name, value in wanted.items() if not value < 90]:
+        raise PredictionError(f"a phase margin of {wanted[high[0]]:g} deg at {high[0]} is out of reach: it is not under 90 deg")
     nominal = nominal or stages[0]
 
     def margin(cc):
         rc = mcpzc_resistor(nominal.gm2, nominal.cl, cc)
-        return min(unity_gain(stage, cc, rc)[1] for stage in stages)
+        return min(unity_gain(stage, cc, rc)[1] - wanted[stage.name] for stage in stages)
 
     # Walk up from the smallest C_c to the first that meets the target
     grid = numpy.logspace(*numpy.log10(SEARCH_RANGE), SEARCH_POINTS)
@@ -263,18 +272,18 @@ def solve(stages, target_pm_deg, nominal=None):
     for cc in grid:
         found = margin(cc)
         best = max(best, (found, cc))
-        if found >= target:
+        if found >= 0:
             break
         previous = cc
     else:
-        raise PredictionError(f"a phase margin of {target:g} deg is out of reach: the best worst-case margin is "
-                              f"{best[0]:.2f} deg at C_c = {best[1]:.3g} F")
+        raise PredictionError(f"the phase-margin target is out of reach: the best worst-case margin is "
+                              f"{best[0]:.2f} deg from its target at C_c = {best[1]:.3g} F")
     if previous is None:
-        raise PredictionError(f"a phase margin of {target:g} deg is met already at the smallest C_c searched, {cc:.3g} F")
+        raise PredictionError(f"the phase-margin target is met already at the smallest C_c searched, {cc:.3g} F")
 
     # Bisect between the last C_c that missed and the first that met. Keep the test as "not >="
     # and not "<", because a NaN margin must still count as a miss
-    lower, upper = bisect(lambda exponent: not margin(10 ** exponent) >= target,
+    lower, upper = bisect(lambda exponent: not margin(10 ** exponent) >= 0,
                           math.log10(previous), math.log10(cc), BISECTIONS)
     cc = 10 ** upper
     rc = mcpzc_resistor(nominal.gm2, nominal.cl, cc)

@@ -2,6 +2,7 @@
 
 import math
 
+from trisub import spice
 from trisub.bisection import bisect
 from trisub.gmid import table
 from trisub.gmid.grid import TableError
@@ -22,6 +23,22 @@ def finger_current(model, process, temp, w, l, vds, gm_id, vsb=0.0):
         return table.lookup(model, process, temp, l, w, vds, vsb, gm_id=gm_id)["id"]
     except TableError as error:
         raise RuleError(f"{model} {w:g}/{l:g} at gm/ID {gm_id:g} S/A: {error}") from None
+
+
+def slope_factor(model, process, temp, w, l, vds, vsb=0.0):
+    """n of one finger at its bias, from the weak-inversion maximum of its table curve."""
+    try:
+        return table.slope_factor(model, process, temp, l, w, vds, vsb)
+    except TableError as error:
+        raise RuleError(f"{model} {w:g}/{l:g}: no slope factor: {error}") from None
+
+
+def level_gm_id(model, process, temp, w, l, vds, level, vsb=0.0):
+    """The gm/ID of an inversion level, the level over n U_T."""
+    if not (math.isfinite(level) and 0 < level < 1):
+        raise RuleError(f"an inversion level of {level} must lie between 0 and 1")
+    n = slope_factor(model, process, temp, w, l, vds, vsb)
+    return level / (n * spice.thermal_voltage(temp))
 
 
 def point_at_current(model, process, temp, w, l, vds, current, vsb=0.0):

@@ -10,11 +10,14 @@ from pathlib import Path
 from trisub import design, netlist
 from trisub.cli import progress
 from trisub.sizing import corners as corner_list
-from trisub.sizing import operating, passives as passive_values, sizing_report, targets as target_file, writers
+from trisub.sizing import loop_search, operating, passives as passive_values, sizing_report, targets as target_file, top_level, writers
 from trisub.sizing.bias import Bias, cascode_widening, headroom_correction, measured_bias, start_bias
-from trisub.sizing.compensation import START_PASSIVES, DrawnPassives, qfg_capacitance, solve_compensation
+from trisub.sizing import prediction
+from trisub.sizing.compensation import (START_PASSIVES, DrawnPassives, loop_stages, margin_targets, passive_scales, predict_at,
+                                        qfg_capacitance, solve_compensation)
 from trisub.sizing.corner_checks import corner_report
 from trisub.sizing.corners import NOMINAL
+from trisub.sizing.equations import mcpzc_resistor
 from trisub.sizing.groups import size_core
 from trisub.sizing.small_signal import small_signal
 from trisub.sizing.topology import SizingError, check_targets
@@ -23,6 +26,11 @@ ITERATION = design.ROOT / "build" / "sizing"
 
 # Nodes of the mirror network that the operating point reads beside the core's
 EXTRA_NODES = [("swt", "xmirrors.swt"), ("ibias", "ibias")]
+
+# Where the loop-deck search holds GBW and rising slew, and the crossing that bounds R_c from above
+GBW_CORNER = ("ss", 85)
+SLEW_CORNER = ("fs", 27)
+BOUND_CORNER = "ffm40_1v32_highrc"
 
 
 @dataclasses.dataclass(frozen=True, kw_only=True)
@@ -40,6 +48,7 @@ class Pass:
     ops: dict = dataclasses.field(default_factory=dict)
     smalls: dict = dataclasses.field(default_factory=dict)
     predictions: dict = dataclasses.field(default_factory=dict)
+    top_level: float | None = None
 
 
 @dataclasses.dataclass(frozen=True, kw_only=True)
@@ -57,6 +66,11 @@ class Result:
     history: list
     corners: list
     passive_table: dict
+    trials: list = dataclasses.field(default_factory=list)
+    deck: object = None
+    deck_history: list = dataclasses.field(default_factory=list)
+    deck_limits: object = None
+    extracted: dict = dataclasses.field(default_factory=dict)
 
 
 def changed(old, new):
@@ -102,6 +116,12 @@ def size(targets, max_passes=10, log=print, jobs=None):
         raise SizingError(f"the corner list has no {NOMINAL}")
     nominal = next(corner for corner in corners if corner.name == NOMINAL)
     table_corners = list(dict.fromkeys((corner.process, corner.temp) for corner in lock))
+    try:
+        crossing_pm = corner_list.row_limit("phase_margin", "min")
+        gbw_hz = corner_list.row_limit("gbw", "min") * 1e3
+    except corner_list.CornerError as error:
+        raise SizingError(str(error)) from None
+    wanted = margin_targets(targets, corners, {corner.name for corner in lock}, crossing_pm)
     log("characterising the MIM capacitor and the poly resistor")
     passive_table = passive_values.characterise(workers=jobs)
     nominal_passives = passive_table["typ", 27]
@@ -116,9 +136,15 @@ def size(targets, max_passes=10, log=print, jobs=None):
     if (diode.model, diode.w, diode.l) != (output.model, output.w, output.l):
         raise SizingError("M10 copies the V_BN diode MB3, so out_n must take MB3's unit")
 
-    def step(previous, number):
+    level = targets.groups["top"].level
+    count = [0]
+
+    def step(previous, _):
+        count[0] += 1
+        number = count[0]
         m10 = previous.fingers["M10"] if previous.fingers else None
-        fingers, notes = size_core(targets, previous.bias, mirrors, table_corners, m10)
+        fingers, notes = size_core(targets, previous.bias, mirrors, table_corners, m10, top_level=level)
+        notes["top_level"] = level
         tables, _, netlists = writers.stage_design(targets, fingers, previous.passives, ITERATION)
         devices = operating.devices(tables / design.MIRRORS.name, tables / design.CORE.name)
         nodes = operating.nodes(tables / design.CORE.name) + EXTRA_NODES
@@ -130,7 +156,7 @@ def size(targets, max_passes=10, log=print, jobs=None):
         cq_side = passive_values.plate(nominal_passives, cq)
         drawn_cq = nominal_passives.capacitance(cq_side, cq_side)
         smalls = {corner.name: small_signal(ops[corner.name], corner) for corner in corners}
-        cc, rc, predictions = solve_compensation(targets, smalls, corners, passive_table, previous.passives)
+        cc, rc, predictions = solve_compensation(targets, smalls, corners, passive_table, previous.passives, wanted)
         passives = DrawnPassives(cq_side, passive_values.plate(nominal_passives, cc), passive_values.length(nominal_passives, rc))
         log(f"pass {number}: C_A {smalls[NOMINAL].ca_raw * 1e12:.4f} pF, C_QFG {drawn_cq * 1e12:.3f} pF, "
             f"C_c {cc * 1e12:.3f} pF, R_c {rc / 1e6:.4f} MOhm, worst phase margin "
@@ -141,15 +167,79 @@ def size(targets, max_passes=10, log=print, jobs=None):
         widening = cascode_widening(targets, ops, lock, mirrors, previous.bias.cascode_widening)
         record = Pass(number=number, bias=measured_bias(ops[NOMINAL], nominal, correction, widening), passives=passives,
                       fingers=fingers, notes=notes, ca=smalls[NOMINAL].ca_raw, cq=drawn_cq, cc=cc, rc=rc, ops=ops,
-                      smalls=smalls, predictions=predictions)
+                      smalls=smalls, predictions=predictions, top_level=level)
         (ITERATION / f"pass_{number}.toml").write_text(writers.pass_text(record))
         return record
 
-    start = Pass(number=0, bias=start_bias(targets, nominal), passives=START_PASSIVES)
-    final, history = iterate(step, start, max_passes)
-    return Result(fingers=final.fingers, notes=final.notes, passives=final.passives, cq=final.cq, cc=final.cc, rc=final.rc,
-                  ops=final.ops, smalls=final.smalls, predictions=final.predictions, history=history, corners=corners,
-                  passive_table=passive_table)
+    # Lower the top mirror's level until its cascodes keep their saturation voltage or M6 loses its room
+    record = Pass(number=0, bias=start_bias(targets, nominal), passives=START_PASSIVES)
+    trials, finals = [], {}
+    while level is not None:
+        final, history = iterate(step, record, max_passes)
+        core = design.load_core(ITERATION / "design" / design.CORE.name)
+        device = {entry.name: entry for entry in core.devices + mirrors.devices}
+        trials.append(top_level.trial(level, final.ops, corners, device, targets.limits["saturation_fraction"],
+                                      sorted(final.fingers.items())))
+        finals[level] = (final, history)
+        log(f"top mirror at {trials[-1].line()}")
+        level = top_level.following(trials)
+        record = dataclasses.replace(final, number=0)
+    chosen_trial = top_level.choose(trials)
+    final, history = finals[chosen_trial.level]
+    if len(trials) > 1:
+        log(f"top mirror: chose {chosen_trial.line()}")
+
+    # Move C_c and R_c on the loop deck from the model's solution
+    limits = loop_search.Limits(
+        pm_deg=wanted, gbw_hz=gbw_hz, gbw_corners=tuple(corner.name for corner in lock if (corner.process, corner.temp) == GBW_CORNER),
+        slew_v_per_s=targets.limits["slew_v_per_us"] * 1e6,
+        slew_corners=tuple(corner.name for corner in lock if (corner.process, corner.temp) == SLEW_CORNER), bound_corner=BOUND_CORNER)
+    if BOUND_CORNER not in wanted or not limits.gbw_corners or not limits.slew_corners:
+        raise SizingError(f"the corners hold no {BOUND_CORNER}, or no corner at {GBW_CORNER} or {SLEW_CORNER}")
+    chosen, deck_history = deck_compensation(targets, final, corners, passive_table, limits, jobs, log)
+    predictions = predict_at(targets, final.smalls, corners, passive_table, chosen.passives, chosen.cc, chosen.rc)
+    extracted = predict_at(targets, final.smalls, corners, passive_table, chosen.passives, chosen.cc, chosen.rc,
+                           targets.compensation["extraction_share"])
+    return Result(fingers=final.fingers, notes=final.notes, passives=chosen.passives, cq=final.cq, cc=chosen.cc, rc=chosen.rc,
+                  ops=final.ops, smalls=final.smalls, predictions=predictions, history=history, corners=corners,
+                  passive_table=passive_table, trials=trials, deck=chosen, deck_history=deck_history, deck_limits=limits,
+                  extracted=extracted)
+
+
+def deck_compensation(targets, final, corners, passive_table, limits, jobs, log):
+    """C_c and R_c that the loop deck holds at every corner, searched from the last pass's model solution."""
+    nominal = passive_table["typ", 27]
+    decks = loop_search.Decks(ITERATION / "decks", jobs)
+    runs = [("loop", corner.name) for corner in corners] + [("ac", name) for name in limits.gbw_corners]
+    by_name = {corner.name: corner for corner in corners}
+
+    def evaluate(cc, rc):
+        passives = DrawnPassives(final.passives.cq_side, passive_values.plate(nominal, cc), passive_values.length(nominal, rc))
+        drawn_cc = nominal.capacitance(passives.cc_side, passives.cc_side)
+        _, _, netlists = writers.stage_design(targets, final.fingers, passives, decks.folder / f"design_{decks.count + 1}")
+        found = decks.run(netlists / "ota.spice", runs)
+
+        # Rising slew with the tail node's own capacitance, as the corner checks take it
+        slew = {}
+        for name in limits.slew_corners:
+            cc_scale, _ = passive_scales(by_name[name], passive_table, passives)
+            slew[name] = abs(final.ops[name].devices["MTP"]["id"]) / (drawn_cc * cc_scale + final.smalls[name].c_tail)
+        return loop_search.Point(cc=drawn_cc, rc=nominal.resistance(passives.rc_length), passives=passives,
+                                 pm_deg={corner.name: found["loop", corner.name]["pm_deg"] for corner in corners},
+                                 gbw_hz={name: found["ac", name]["gbw_khz"] * 1e3 for name in limits.gbw_corners}, slew_v_per_s=slew)
+
+    stages = loop_stages(targets, final.smalls, corners, passive_table, final.passives)
+
+    def predict(cc, rc):
+        return {stage.name: prediction.unity_gain(stage, cc, rc)[1] for stage in stages}
+
+    def rule(cc):
+        return mcpzc_resistor(final.smalls[NOMINAL].gm2, targets.c_load, cc)
+
+    log(f"loop deck: searching C_c and R_c at {len(corners)} corners from the model's C_c {final.cc * 1e12:.4f} pF")
+    chosen, history = loop_search.search(evaluate, predict, rule, final.cc, limits, log)
+    log(f"loop deck: chose {chosen.line()} after {len(history)} points")
+    return chosen, history
 
 
 def outputs(report):
@@ -220,7 +310,7 @@ def main(argv):
     # Netlist again from xschem/, because each netlist names the schematic it was made from
     netlist.write_cells()
 
-    misses = [check for entry in reports for check in entry.checks if not check.holds]
+    misses = sizing_report.misses(result, reports)
     progress(f"converged in {len(result.history)} passes; wrote {design.CORE.name}, {design.MIRRORS.name}, the schematics and {args.report.name}")
     for check in misses:
         progress(f"miss at {check.corner}: {check.name} {check.value:.6g} {check.unit} against {check.limit:.6g} {check.unit}")

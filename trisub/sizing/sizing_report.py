@@ -3,9 +3,10 @@
 from trisub import spice
 from trisub.design import ROOT
 from trisub.gmid import table
-from trisub.sizing import equations
+from trisub.sizing import checks, equations, loop_search
 from trisub.sizing.corner_checks import MISMATCH_CORNER
-from trisub.sizing.corners import NOMINAL
+from trisub.sizing.groups import LEAST_FINGERS
+from trisub.sizing.corners import CROSSINGS, NOMINAL
 
 REPORT = ROOT / "doc" / "sizing.rst"
 
@@ -39,6 +40,22 @@ def region(device, values, corner):
     return f"{level}, {'saturated' if abs(values['vds']) >= values['vdsat'] else 'triode'}"
 
 
+def misses(result, reports):
+    """Every check that misses: the corner checks, the loop-deck point's, and each device that its level put under half a finger."""
+    found = [check for report in reports for check in report.checks if not check.holds]
+    found += [check for check in loop_search.judge(result.deck, result.deck_limits) if not check.holds]
+    for name, count in result.notes["asked"].items():
+        check = checks.at_least(NOMINAL, f"fingers_{name.lower()}", count, LEAST_FINGERS, "fingers")
+        if not check.holds:
+            found.append(check)
+    return found
+
+
+def crossing_target(result):
+    """The phase margin that the deck search holds the crossings to."""
+    return min(result.deck_limits.pm_deg[corner.name] for corner in CROSSINGS)
+
+
 def text(targets, result, reports, core, mirrors, ranges):
     nominal = next(report for report in reports if report.corner.name == NOMINAL)
     op = result.ops[NOMINAL]
@@ -52,7 +69,8 @@ def text(targets, result, reports, core, mirrors, ranges):
         "",
         f"The sizer converged in {len(result.history)} passes. Each pass sizes the core from the gm/ID tables at the V_DS of the last operating point, "
         f"writes and netlists the schematics, runs the follower's operating point at {len(result.corners)} corners and crossings, "
-        "and solves C_QFG, C_c and R_c from the read-back.",
+        "and solves C_QFG and, on the network model, C_c and R_c from the read-back. The loop and ac decks then moved C_c and R_c "
+        f"in {len(result.deck_history)} points until every corner met its phase-margin target on the schematic.",
         "",
         "Targets",
         "-------",
@@ -60,13 +78,38 @@ def text(targets, result, reports, core, mirrors, ranges):
     ]
     lines += rows(("Target", "Value"), [
         ("Load", f"{targets.load['capacitance_pf']:g} pF"),
-        ("Worst phase margin over the corners and crossings", f"{targets.compensation['phase_margin_deg']:g} deg"),
+        ("Phase margin on the loop deck at the lock's corners", f"at least {targets.compensation['phase_margin_deg']:g} deg"),
+        ("Phase margin on the loop deck at the crossings", f"at least {crossing_target(result):g} deg"),
+        ("GBW on the ac deck", f"at least {result.deck_limits.gbw_hz / 1e3:g} kHz at {', '.join(result.deck_limits.gbw_corners)}"),
         ("Least QFG divider k", f"{targets.compensation['qfg_divider']:g}"),
-        ("Extraction share added to C_A", f"{targets.compensation['extraction_share'] * 100:g} %"),
+        ("Extraction share added to C_A in the prediction after extraction", f"{targets.compensation['extraction_share'] * 100:g} %"),
         ("Reference, tail, sinks, output stage", ", ".join(f"{targets.current[key]:g} nA" for key in ("reference", "tail", "sink", "output"))),
         ("Supply current at the worst common mode", f"at most {targets.limits['supply_current_na']:g} nA"),
         ("V(qfg) - V_BN", f"within {targets.limits['qfg_offset_mv']:g} mV"),
     ])
+
+    # Inversion levels
+    lines += ["Inversion levels", "----------------", "",
+              "Each group's gm/ID is its level over n U_T, with n read from the tables for its unit at the device's bias in the last pass, "
+              "at the corner that the rules read.", ""]
+    entries = []
+    thermal = spice.thermal_voltage(result.history[-1].bias.corner[1])
+    for name, gm_id in result.notes["gm_id"].items():
+        group = next(group for group in targets.groups.values() if name in group.devices)
+        level = result.notes.get("top_level", group.level) if group.name == "top" else group.level
+        entries.append((group.name, name, f"{level:.4g}", f"{level / (gm_id * thermal):.4f}", f"{gm_id:.2f}",
+                        f"{result.notes['asked'][name]:.2f}"))
+    lines += rows(("Group", "Sized as", "Level", "n", "gm/ID (S/A)", "Fingers asked"), entries)
+
+    # Top mirror levels tried
+    lines += ["Top mirror level", "----------------", "",
+              "The sizer lowers the level of M7 and M8, with M9 at their density, in steps until M7C and M8C keep their own saturation "
+              "voltage at fs27 and at the ff85_1v08 crossing, or until M6 loses its own at some corner. Each row is the converged "
+              "design at one level, and the level taken is the highest at which both hold, else the one whose cascodes miss least "
+              "while M6 holds.", ""]
+    entries = [(f"{entry.level:.4g}", f"{entry.cascodes * 1e3:+.1f} at {entry.cascode_corner}", f"{entry.room * 1e3:+.1f} at {entry.room_corner}",
+                "taken" if entry.level == result.notes["top_level"] else "") for entry in result.trials]
+    lines += rows(("Level", "M7C and M8C, least margin (mV)", "M6, least margin (mV)", ""), entries)
 
     # Iteration history
     lines += ["Iterations", "----------", ""]
@@ -79,6 +122,18 @@ def text(targets, result, reports, core, mirrors, ranges):
                         f"{entry.rc / 1e6:.4f}", moved or "first sizes"))
         previous = entry
     lines += rows(("Pass", "C_A (pF)", "C_QFG (pF)", "C_c (pF)", "R_c (MOhm)", "Fingers changed"), history)
+
+    # Loop-deck search
+    lines += ["Loop-deck search", "----------------", "",
+              "Each point is the model's least C_c, with the R_c of most margin there, at which every corner meets its target moved by what "
+              "the decks measured against the model at the point before. GBW is the least of the ac deck at the corners named above.", ""]
+    entries = []
+    limits = result.deck_limits
+    for number, point in enumerate(result.deck_history, 1):
+        worst = min(point.pm_deg, key=lambda name: point.pm_deg[name] - limits.pm_deg[name])
+        entries.append((str(number), f"{point.cc * 1e12:.4f}", f"{point.rc / 1e6:.4f}", worst, f"{point.pm_deg[worst]:.2f}",
+                        f"{point.pm_deg[worst] - limits.pm_deg[worst]:+.2f}", f"{min(point.gbw_hz.values()) / 1e3:.2f}"))
+    lines += rows(("Point", "C_c (pF)", "R_c (MOhm)", "Least margin at", "Phase margin (deg)", "Margin (deg)", "Least GBW (kHz)"), entries)
 
     # Devices at tt
     lines += ["Devices at tt27_1v20", "--------------------", "",
@@ -114,17 +169,19 @@ def text(targets, result, reports, core, mirrors, ranges):
 
     # Prediction at every corner
     lines += ["Prediction at every corner", "--------------------------", "",
-              "Each corner uses its own operating point, its own MIM and poly values and C_A raised by the extraction share. "
-              "The model holds every transistor of the signal path and the tails with its own capacitance matrix, and it is the "
-              "follower's loop opened at inn, as the loop bench measures it, so UGF and PM are the loop's.", ""]
+              "Each corner uses its own operating point and its own MIM and poly values. The model holds every transistor of the signal "
+              "path and the tails with its own capacitance matrix, and it is the follower's loop opened at inn, as the loop bench measures it, "
+              "so UGF and PM are the loop's. The phase margin after extraction is the model's with C_A raised by the extraction share, "
+              "and the loop deck's is the chosen point's on the schematic.", ""]
     entries = []
     for report in reports:
         name = report.corner.name
         found, corner_small = result.predictions[name], result.smalls[name]
         entries.append((name, report.corner.passives, f"{corner_small.gm1 * 1e6:.3f}", f"{corner_small.gm2 * 1e6:.3f}",
                         f"{corner_small.k:.3f}", f"{found.gbw_hz / 1e3:.1f}", f"{found.ugf_hz / 1e3:.1f}", f"{found.pm_deg:.2f}",
-                        f"{found.gain_db:.1f}"))
-    lines += rows(("Corner", "Passives", "gm1 (uA/V)", "gm2 (uA/V)", "k", "GBW (kHz)", "UGF (kHz)", "PM (deg)", "Gain (dB)"), entries)
+                        f"{result.extracted[name].pm_deg:.2f}", f"{result.deck.pm_deg[name]:.2f}", f"{found.gain_db:.1f}"))
+    lines += rows(("Corner", "Passives", "gm1 (uA/V)", "gm2 (uA/V)", "k", "GBW (kHz)", "UGF (kHz)", "PM (deg)", "PM after extraction (deg)",
+                   "PM on the loop deck (deg)", "Gain (dB)"), entries)
 
     # Operating point at every corner
     lines += ["Operating point at every corner", "-------------------------------", "",
@@ -142,15 +199,16 @@ def text(targets, result, reports, core, mirrors, ranges):
                    "QFG time constant (ms)", "Hand-over (V)", "C_tail (pF)", "Rising slew (mV/us)"), entries)
 
     lines += ["Saturation margins", "------------------", "",
-              "Each V_SD is the least over the sweep, and each saturation voltage is the device's own from the tables at its largest current "
+              "Each V_SD (V_DS for M6) is the least over the sweep, and each saturation voltage is the device's own from the tables at its largest current "
               f"over the sweep (the V_SD at which it carries {targets.limits['saturation_fraction']:g} of its saturated line). "
               f"At {MISMATCH_CORNER} the floors of M7, M7C, M8 and M8C carry a {targets.limits['mismatch_sigmas']:g} sigma mismatch margin.", ""]
     entries = []
     for report in reports:
         by_name = {check.name: check for check in report.checks}
         entries.append((report.corner.name, *(f"{by_name[name].value * 1e3:.0f} / {by_name[name].limit * 1e3:.0f}"
-                                              for name in ("vsd_m7", "vsd_m7c", "vsd_m8", "vsd_m8c", "vsd_mtp", "vsd_mp2", "vsd_sinks", "vsg9_headroom"))))
-    lines += rows(("Corner (mV)", "M7", "M7C", "M8", "M8C", "MTP at full hand-over", "MP2 at the lowest input", "Sinks (M3, M4)",
+                                              for name in ("vsd_m7", "vsd_m7c", "vsd_m8", "vsd_m8c", "vsd_m6", "vsd_mtp", "vsd_mp2", "vsd_sinks",
+                                                           "vsg9_headroom"))))
+    lines += rows(("Corner (mV)", "M7", "M7C", "M8", "M8C", "M6", "MTP at full hand-over", "MP2 at the lowest input", "Sinks (M3, M4)",
                    "V_SG9 against M8 + M8C + margin"),
                   entries)
 
@@ -177,11 +235,11 @@ def text(targets, result, reports, core, mirrors, ranges):
         entries.append((report.corner.name, f"{report.values['handover_v']:.3f}", f"{step.limit * 1e3:.3f}", f"{step.value * 1e3:.3f}"))
     lines += rows(("Corner", "Hand-over (V)", "Bound (mV)", "3 sigma (mV)"), entries)
 
-    misses = [check for report in reports for check in report.checks if not check.holds]
+    found = misses(result, reports)
     lines += ["Misses", "------", ""]
-    if misses:
+    if found:
         lines += rows(("Corner", "Check", "Value", "Limit"),
-                      [(check.corner, check.name, f"{check.value:.6g} {check.unit}", f"{check.limit:.6g} {check.unit}") for check in misses])
+                      [(check.corner, check.name, f"{check.value:.6g} {check.unit}", f"{check.limit:.6g} {check.unit}") for check in found])
     else:
         lines += ["Every check holds at every corner.", ""]
     return "\n".join(lines).rstrip() + "\n"

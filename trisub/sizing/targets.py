@@ -18,18 +18,18 @@ SECTIONS = {
     "limits": ("supply_current_na", "qfg_offset_mv", "saturation_fraction", "headroom_margin_v", "mismatch_sigmas",
                "tail_loss", "swing_v", "slew_v_per_us"),
 }
-GROUP_KEYS = {"devices", "model", "w", "l", "gm_id", "rule"}
+GROUP_KEYS = {"devices", "model", "w", "l", "level", "rule"}
 MODELS = ("pfet_01v8_lvt", "nfet_01v8_lvt")
 
 # The groups of the core, each with what sets its size
 GROUPS = {
-    "pair_p": "gm_id",
-    "pair_n": "gm_id",
+    "pair_p": "level",
+    "pair_n": "level",
     "switch": "tail headroom",
     "tail_n": "equal gm",
-    "casc_n": "gm_id",
-    "top": "gm_id",
-    "casc_p": "gm_id",
+    "casc_n": "level",
+    "top": "level",
+    "casc_p": "level",
     "out_p": "balance",
     "out_n": "output current",
     "qfg": "fixed",
@@ -42,12 +42,13 @@ class TargetError(ValueError):
 
 @dataclasses.dataclass(frozen=True)
 class Group:
+    """A device group: its unit, and the inversion level that sets its gm/ID, a fraction of 1/(n U_T)."""
     name: str
     devices: tuple
     model: str
     w: float
     l: float
-    gm_id: float | None
+    level: float | None
     rule: str
 
 
@@ -89,17 +90,21 @@ def _group(name, entry):
         raise TargetError(f"{owner}: devices must be a list of names, not {devices!r}")
     if entry["model"] not in MODELS:
         raise TargetError(f"{owner}: model {entry['model']!r} is not one of {', '.join(MODELS)}")
-    rule = entry.get("rule", "gm_id")
-    if rule != GROUPS[name] and not (GROUPS[name] == "equal gm" and rule == "equal gm"):
+    rule = entry.get("rule", "level")
+    if rule != GROUPS[name]:
         raise TargetError(f"{owner}: rule {rule!r} is not the group's rule {GROUPS[name]!r}")
-    gm_id = entry.get("gm_id")
-    needs_gm_id = GROUPS[name] in ("gm_id", "equal gm")
-    if needs_gm_id and gm_id is None:
-        raise TargetError(f"{owner} needs a gm_id in S/A")
-    if not needs_gm_id and gm_id is not None:
-        raise TargetError(f"{owner} is sized by its rule {GROUPS[name]!r} and takes no gm_id")
+    level = entry.get("level")
+    needs_level = GROUPS[name] in ("level", "equal gm")
+    if needs_level and level is None:
+        raise TargetError(f"{owner} needs a level, its gm/ID as a fraction of 1/(n U_T)")
+    if not needs_level and level is not None:
+        raise TargetError(f"{owner} is sized by its rule {GROUPS[name]!r} and takes no level")
+    if level is not None:
+        level = _number(level, f"{owner}: level")
+        if not level < 1:
+            raise TargetError(f"{owner}: a level of {level:g} is not under 1, the weak-inversion limit")
     return Group(name, tuple(devices), entry["model"], _number(entry["w"], f"{owner}: w"), _number(entry["l"], f"{owner}: l"),
-                 None if gm_id is None else _number(gm_id, f"{owner}: gm_id"), rule)
+                 level, rule)
 
 
 def load(path=TARGETS):

@@ -40,6 +40,9 @@ C {capa.sym} 620 -200 0 0 {name=Cservo value=1}
 C {lab_pin.sym} 620 -230 0 0 {name=l17 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 620 -170 0 0 {name=l18 sig_type=std_logic lab=0}
 C {code_shown.sym} -560 160 0 0 {name=control only_toplevel=true value="
+* Start the operating point with the output at VDD/2. Without it, gmin stepping has converged at some
+* R_c lengths to a false state with node a below ground and R_c open.
+.nodeset v(out)=\{vdd/2\}
 .control
 * limits of the servo's DC offset and of the slope's departure from -20 dB per decade
 set servo_limit_uv = 1000

@@ -32,6 +32,9 @@ C {capa.sym} 300 -200 0 0 {name=Cload value=10p}
 C {lab_pin.sym} 300 -230 0 0 {name=l13 sig_type=std_logic lab=out}
 C {lab_pin.sym} 300 -170 0 0 {name=l14 sig_type=std_logic lab=0}
 C {code_shown.sym} -560 160 0 0 {name=control only_toplevel=true value="
+* Start the operating point with the output at VDD/2. Without it, gmin stepping has converged at some
+* R_c lengths to a false state with node a below ground and R_c open.
+.nodeset v(out)=\{vdd/2\}
 .control
 op
 

@@ -40,20 +40,21 @@ slew_v_per_us = 0.025
 vcp_diode_l = 20
 vcp_stack_l = 20
 
-# Device groups: unit finger and the gm/ID at the group's plan current, or a rule
+# Device groups: unit finger, and the inversion level at the group's plan current or a rule. A level is the
+# gm/ID over the weak-inversion limit 1/(n U_T), with n read from the tables for the unit at its bias.
 [group.pair_p]
 devices = ["MP1", "MP2"]
 model = "pfet_01v8_lvt"
 w = 5
 l = 8
-gm_id = 20
+level = 0.729
 
 [group.pair_n]
 devices = ["MN1", "MN2"]
 model = "nfet_01v8_lvt"
 w = 5
 l = 8
-gm_id = 29
+level = 0.853
 
 [group.switch]
 devices = ["MSW"]
@@ -67,7 +68,7 @@ devices = ["MSA", "MSB"]
 model = "nfet_01v8_lvt"
 w = 1
 l = 8
-gm_id = 24
+level = 0.788
 rule = "equal gm"
 
 [group.casc_n]
@@ -75,21 +76,21 @@ devices = ["M5", "M6"]
 model = "nfet_01v8_lvt"
 w = 1
 l = 2
-gm_id = 25
+level = 0.772
 
 [group.top]
 devices = ["M7", "M8"]
 model = "pfet_01v8_lvt"
 w = 1
 l = 8
-gm_id = 10
+level = 0.365
 
 [group.casc_p]
 devices = ["M7C", "M8C"]
 model = "pfet_01v8_lvt"
 w = 1
 l = 8
-gm_id = 19.5
+level = 0.711
 
 [group.out_p]
 devices = ["M9"]
@@ -117,4 +118,4 @@ devices = ["MX"]
 model = "pfet_01v8_lvt"
 w = 1
 l = 8
-gm_id = 10
+level = 0.4

@@ -1,0 +1,83 @@
+"""Top mirror level tests"""
+
+import pytest
+
+from trisub.sizing import top_level
+from trisub.sizing.corners import Corner
+from trisub.sizing.topology import SizingError
+
+
+def trial(level, cascodes, room):
+    return top_level.Trial(level, cascodes, "fs27_1v20", room, "ssm40_1v08")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["higher_first", "lower_first"])
+def test_higher_level_is_taken_where_both_hold(order):
+    candidates = [trial(0.365, 0.004, 0.080), trial(0.31, 0.020, 0.040)]
+    trials = [candidates[index] for index in order]
+    print("both levels hold the cascodes and M6: " + "; ".join(entry.line() for entry in trials))
+    assert top_level.choose(trials).level == 0.365
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["higher_first", "lower_first"])
+def test_level_that_holds_beats_one_that_misses(order):
+    candidates = [trial(0.365, -0.030, 0.080), trial(0.31, 0.002, 0.040)]
+    trials = [candidates[index] for index in order]
+    print("only the lower level holds the cascodes: " + "; ".join(entry.line() for entry in trials))
+    assert top_level.choose(trials).level == 0.31
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["higher_first", "lower_first"])
+def test_least_cascode_shortfall_is_taken_where_m6_has_room(order):
+    candidates = [trial(0.365, -0.030, 0.080), trial(0.31, -0.012, 0.040)]
+    trials = [candidates[index] for index in order]
+    print("neither holds the cascodes, both keep M6's room: " + "; ".join(entry.line() for entry in trials))
+    assert top_level.choose(trials).level == 0.31
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["higher_first", "lower_first"])
+def test_level_without_room_for_m6_is_passed_over(order):
+    candidates = [trial(0.365, -0.030, 0.080), trial(0.31, 0.005, -0.001)]
+    trials = [candidates[index] for index in order]
+    print("the lower level holds the cascodes but leaves M6 1 mV short: " + "; ".join(entry.line() for entry in trials))
+    assert top_level.choose(trials).level == 0.365
+
+
+def test_no_trial_is_an_error():
+    with pytest.raises(SizingError, match="no level"):
+        top_level.choose([])
+
+
+@pytest.mark.parametrize("last, wanted", [
+    (trial(0.365, -0.001, 0.050), 0.365 * top_level.STEP),
+    (trial(0.365, 0.001, 0.050), None),
+    (trial(0.365, -0.030, -0.001), None),
+])
+def test_next_level_just_either_side_of_each_limit(last, wanted):
+    print(f"after {last.line()}")
+    found = top_level.following([last])
+    assert found == (None if wanted is None else pytest.approx(wanted))
+
+
+def test_steps_are_counted():
+    trials = [top_level.Trial(0.365 * top_level.STEP ** index, -0.03, "fs27_1v20", 0.05, "ssm40_1v08", (("M7", 10 - index),))
+              for index in range(top_level.STEPS + 1)]
+    print(f"{len(trials)} levels tried, all short")
+    assert top_level.following(trials) is None
+    assert top_level.following(trials[:-1]) is not None
+
+
+def test_corners_without_the_watched_crossing_are_refused():
+    corners = [Corner("fs27_1v20", "fs", 27, 1.2), Corner("tt27_1v20", "tt", 27, 1.2)]
+    with pytest.raises(SizingError, match="ff85_1v08"):
+        top_level.watched(corners)
+
+
+def test_step_that_moves_no_finger_ends_the_search():
+    sizes = (("M7", 1), ("M9", 5))
+    trials = [top_level.Trial(0.365, -0.09, "ff85_1v08", 0.1, "ssm40_1v08", sizes),
+              top_level.Trial(0.31, -0.09, "ff85_1v08", 0.1, "ssm40_1v08", sizes)]
+    print("a top mirror at one finger whose step kept every size")
+    assert top_level.following(trials) is None
+    moved = [trials[0], top_level.Trial(0.31, -0.08, "ff85_1v08", 0.08, "ssm40_1v08", (("M7", 1), ("M9", 4)))]
+    assert top_level.following(moved) == pytest.approx(0.31 * top_level.STEP)
