@@ -303,8 +303,8 @@ N 1760 30 1760 90 {lab=qfg}
 C {lab_pin.sym} 1760 90 3 0 {name=l70 sig_type=std_logic lab=qfg}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 0 0 0 {name=CC
 model=cap_mim_m3_1
-W=50.59
-L=50.59
+W=39.57
+L=39.57
 MF=1
 spiceprefix=X
 }
@@ -313,7 +313,7 @@ C {lab_pin.sym} 1960 -90 1 0 {name=l71 sig_type=std_logic lab=nc}
 N 1960 30 1960 90 {lab=out}
 C {lab_pin.sym} 1960 90 3 0 {name=l72 sig_type=std_logic lab=out}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2160 0 0 0 {name=RC
-L=43.31
+L=92.86
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
