@@ -81,3 +81,32 @@ def test_step_that_moves_no_finger_ends_the_search():
     assert top_level.following(trials) is None
     moved = [trials[0], top_level.Trial(0.31, -0.08, "ff85_1v08", 0.08, "ssm40_1v08", (("M7", 1), ("M9", 4)))]
     assert top_level.following(moved) == pytest.approx(0.31 * top_level.STEP)
+
+
+def test_headroom_margins_take_each_device_own_saturation_voltage():
+    import numpy
+
+    from trisub import design
+    from trisub.sizing import operating, rules
+    from trisub.sizing.corner_checks import headroom_margins
+
+    core, mirrors = design.load_core(), design.load(design.MIRRORS)
+    device = {entry.name: entry for entry in core.devices + mirrors.devices}
+    corner = Corner("tt27_1v20", "tt", 27, 1.2)
+    nodes = {"p1": numpy.array([0.90, 0.91]), "p2": numpy.array([0.90, 0.91]), "b": numpy.array([0.62, 0.58]),
+             "a": numpy.array([0.63, 0.61]), "isink1": numpy.array([0.12, 0.13]), "isink2": numpy.array([0.12, 0.14])}
+    currents = {"M7": numpy.array([100e-9, 250e-9]), "M8": numpy.array([100e-9, 250e-9]), "M8C": numpy.array([150e-9, 250e-9])}
+    op = operating.OperatingPoint(devices={}, nodes={}, idd=0.0, qfg_offset=0.0, qfg_offset_low_gmin=None,
+                                  sweep=operating.Sweep(input=numpy.array([0.5, 0.7]), nodes=nodes, idd=numpy.zeros(2), currents=currents))
+    found = headroom_margins(op, corner, device, 0.98)
+    unit = device["M6"].unit
+    by_hand = 0.47 - rules.saturation_voltage(unit.model, "tt", 27, unit.w, unit.l, 250e-9 / device["M6"].fingers, 0.98)
+    print(f"M6: {found['M6'] * 1e3:.2f} mV from the margins, {by_hand * 1e3:.2f} mV by hand; M5 {found['M5'] * 1e3:.2f} mV")
+    assert found["M6"] == pytest.approx(by_hand, abs=1e-9)
+    assert found["M5"] < found["M6"]
+    assert set(found) == {"M7C", "M8C", "M5", "M6"}
+
+    # A sweep without node b cannot give M5's margin
+    del nodes["b"]
+    with pytest.raises(KeyError):
+        headroom_margins(op, corner, device, 0.98)

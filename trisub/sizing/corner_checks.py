@@ -30,24 +30,26 @@ class CornerReport:
 
 
 def source_drain(sweep, vdd):
-    """V_SD (V_DS for M6) over the sweep and the drain current of the top mirror, its cascodes and M6.
+    """V_SD (V_DS for M5 and M6) over the sweep and the drain current of the top mirror, its cascodes, M5 and M6.
 
-    M6 carries M8C's current, because node A feeds only M9's gate beside them.
+    M6 carries M8C's current, because node A feeds only M9's gate beside them, and M5 carries
+    M7's, which is M7C's, because node b feeds only the top mirror's gates.
     """
     return {
         "M7": (vdd - sweep.nodes["p1"], sweep.currents["M7"]),
         "M7C": (sweep.nodes["p1"] - sweep.nodes["b"], sweep.currents["M8C"]),
         "M8": (vdd - sweep.nodes["p2"], sweep.currents["M8"]),
         "M8C": (sweep.nodes["p2"] - sweep.nodes["a"], sweep.currents["M8C"]),
+        "M5": (sweep.nodes["b"] - sweep.nodes["isink1"], sweep.currents["M7"]),
         "M6": (sweep.nodes["a"] - sweep.nodes["isink2"], sweep.currents["M8C"]),
     }
 
 
 def headroom_margins(op, corner, device, fraction):
-    """The least V_SD over the sweep less the device's own saturation voltage, for M7C, M8C and M6 at one corner, in V."""
+    """The least V_SD over the sweep less the device's own saturation voltage, for M7C, M8C, M5 and M6 at one corner, in V."""
     found = {}
     for name, (vsd, current) in source_drain(op.sweep, corner.vdd).items():
-        if name in ("M7C", "M8C", "M6"):
+        if name in ("M7C", "M8C", "M5", "M6"):
             saturation = saturation_of(name, device[name].unit, corner, numpy.abs(current).max(), device[name].fingers, fraction)
             found[name] = float(checks.finite(vsd, f"{corner.name} V_SD of {name}").min()) - saturation
     return found

@@ -104,12 +104,12 @@ def text(targets, result, reports, core, mirrors, ranges):
     # Top mirror levels tried
     lines += ["Top mirror level", "----------------", "",
               "The sizer lowers the level of M7 and M8, with M9 at their density, in steps until M7C and M8C keep their own saturation "
-              "voltage at fs27 and at the ff85_1v08 crossing, or until M6 loses its own at some corner. Each row is the converged "
-              "design at one level, and the level taken is the highest at which both hold, else the one whose cascodes miss least "
-              "while M6 holds.", ""]
+              "voltage at fs27 and at the ff85_1v08 crossing, or until M5 or M6 loses its own at some corner. Each row is the converged "
+              "design at one level, and the level taken is the highest at which all hold, else the one whose cascodes miss least "
+              "while M5 and M6 hold.", ""]
     entries = [(f"{entry.level:.4g}", f"{entry.cascodes * 1e3:+.1f} at {entry.cascode_corner}", f"{entry.room * 1e3:+.1f} at {entry.room_corner}",
                 "taken" if entry.level == result.notes["top_level"] else "") for entry in result.trials]
-    lines += rows(("Level", "M7C and M8C, least margin (mV)", "M6, least margin (mV)", ""), entries)
+    lines += rows(("Level", "M7C and M8C, least margin (mV)", "M5 and M6, least margin (mV)", ""), entries)
 
     # Iteration history
     lines += ["Iterations", "----------", ""]
@@ -199,16 +199,16 @@ def text(targets, result, reports, core, mirrors, ranges):
                    "QFG time constant (ms)", "Hand-over (V)", "C_tail (pF)", "Rising slew (mV/us)"), entries)
 
     lines += ["Saturation margins", "------------------", "",
-              "Each V_SD (V_DS for M6) is the least over the sweep, and each saturation voltage is the device's own from the tables at its largest current "
+              "Each V_SD (V_DS for M5 and M6) is the least over the sweep, and each saturation voltage is the device's own from the tables at its largest current "
               f"over the sweep (the V_SD at which it carries {targets.limits['saturation_fraction']:g} of its saturated line). "
               f"At {MISMATCH_CORNER} the floors of M7, M7C, M8 and M8C carry a {targets.limits['mismatch_sigmas']:g} sigma mismatch margin.", ""]
     entries = []
     for report in reports:
         by_name = {check.name: check for check in report.checks}
         entries.append((report.corner.name, *(f"{by_name[name].value * 1e3:.0f} / {by_name[name].limit * 1e3:.0f}"
-                                              for name in ("vsd_m7", "vsd_m7c", "vsd_m8", "vsd_m8c", "vsd_m6", "vsd_mtp", "vsd_mp2", "vsd_sinks",
+                                              for name in ("vsd_m7", "vsd_m7c", "vsd_m8", "vsd_m8c", "vsd_m5", "vsd_m6", "vsd_mtp", "vsd_mp2", "vsd_sinks",
                                                            "vsg9_headroom"))))
-    lines += rows(("Corner (mV)", "M7", "M7C", "M8", "M8C", "M6", "MTP at full hand-over", "MP2 at the lowest input", "Sinks (M3, M4)",
+    lines += rows(("Corner (mV)", "M7", "M7C", "M8", "M8C", "M5", "M6", "MTP at full hand-over", "MP2 at the lowest input", "Sinks (M3, M4)",
                    "V_SG9 against M8 + M8C + margin"),
                   entries)
 

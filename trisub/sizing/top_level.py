@@ -17,7 +17,7 @@ WATCHED_CROSSING = "ff85_1v08"
 
 @dataclasses.dataclass(frozen=True)
 class Trial:
-    """One level of the top mirror with the least margins it measured, in V, and where."""
+    """One level of the top mirror with the least margins it measured, in V, and where: the cascodes', and M5's and M6's room."""
     level: float
     cascodes: float
     cascode_corner: str
@@ -31,7 +31,7 @@ class Trial:
 
     def line(self):
         return (f"level {self.level:.4g}: cascodes {self.cascodes * 1e3:+.1f} mV at {self.cascode_corner}, "
-                f"M6 {self.room * 1e3:+.1f} mV at {self.room_corner}")
+                f"M5 and M6 {self.room * 1e3:+.1f} mV at {self.room_corner}")
 
 
 def watched(corners):
@@ -44,19 +44,22 @@ def watched(corners):
 
 
 def trial(level, ops, corners, device, fraction, sizes=()):
-    """The least margin of M7C and M8C at the watched corners, and of M6 at every corner, at one level with its finger counts."""
+    """The least margin of M7C and M8C at the watched corners, and of M5 and M6 at every corner, at one level with its finger counts.
+
+    M5 and M6 stand under node b and node A, which fall as the top mirror's V_SG rises.
+    """
     held = watched(corners)
     cascodes, room = (math.inf, ""), (math.inf, "")
     for corner in corners:
         margins = headroom_margins(ops[corner.name], corner, device, fraction)
         if corner.name in held:
             cascodes = min(cascodes, (min(margins["M7C"], margins["M8C"]), corner.name))
-        room = min(room, (margins["M6"], corner.name))
+        room = min(room, (margins["M5"], corner.name), (margins["M6"], corner.name))
     return Trial(level, cascodes[0], cascodes[1], room[0], room[1], tuple(sizes))
 
 
 def following(trials):
-    """The next level to try, or None once the cascodes hold, M6 has lost its room, the steps are spent or a step moved no finger.
+    """The next level to try, or None once the cascodes hold, M5 or M6 has lost its room, the steps are spent or a step moved no finger.
 
     A top mirror at one finger of its unit keeps its size and density whatever its level asks, so a
     step that moves no finger ends the search.
@@ -70,10 +73,10 @@ def following(trials):
 
 
 def choose(trials):
-    """The highest level at which the cascodes and M6 both hold; else, of those where M6 holds, the one whose cascodes miss least.
+    """The highest level at which the cascodes, M5 and M6 hold; else, of those where M5 and M6 hold, the one whose cascodes miss least.
 
-    Where M6 holds at none, the level whose M6 misses least is taken, so that the shortfall stands
-    with its best figure.
+    Where M5 and M6 hold at none, the level whose room misses least is taken, so that the shortfall
+    stands with its best figure.
     """
     if not trials:
         raise SizingError("no level of the top mirror was tried")
