@@ -19,12 +19,12 @@ First review
      - Doubling the slope factor n halves the gm/ID target, but C_c follows and GBW stays above 60 kHz, so the fault may not fail. A finger under 0.42 um would crash ngspice instead of failing a row.
      - Serious
      - The sizer rounds W to legal fingers, and C_c follows the worst-corner phase margin. A surviving fault stands on the list of misses with its analysis. The design is not weakened to catch it.
-     - Partly. The sizer rounds every device to whole unit fingers and refuses a width that rounds under one finger (``tests/test_sizing_rules.py``), and C_c follows the worst predicted phase margin. The n fault comes with the ac bench, since spec:gbw has no bench yet.
+     - Partly, and the fault survives. Each group's gm/ID is its inversion level over n U_T with n from the tables, and ``tests/test_sizing_rules.py`` holds that rule to n and U_T computed by hand within 0.1 %, which n doubled fails. A level that asks under half a finger takes one finger, the least legal width, and stands in the report's Misses. The fault ``slope_factor_doubled`` is built and run: the faulted sizer puts both pairs and M7C and M8C at one finger, the follower's output sits at the rail at sf27_1v08 and ssm40_1v08, and the sizer stops at its second pass, so no design exists to fail spec:gbw, and sign-off counts the failed build as no catch (signoff run at 6080e7d). It stands in ``signoff/pending`` with that analysis, and the entry ``slope_factor_doubled_refused`` catches the same patch through the sizer's refusal (``doc/core.rst``, The n fault).
    * - R2
      - At ff -40 C with low MIM and poly and 15 % more C_A after extraction, a 60 degree design at tt gives about 54.5 degrees, under the 55 degree row.
      - Serious
      - The sizer predicts each corner and crossing with its own passives and designs for 60 degrees at the worst. A triode-MOS R_c is the fall-back.
-     - Partly. ``trisub size`` predicts all 15 corners and four crossings with their own MIM and poly values and C_A raised by 15 %, and solves C_c for 60 deg at the worst, which is the ss85_1v08 low-passives crossing (``doc/sizing.rst``). The loop bench gives 68.2 deg at ffm40_1v08 on the schematic (signoff run at df9cc38), at the cost of GBW at 10 corners (``doc/core.rst``, Small-signal benches). Extraction comes with the core layout.
+     - Partly. ``trisub size`` runs the loop deck at the 15 corners and four crossings, each with its own MIM and poly values, and moves C_c and R_c until every lock corner gives 60 deg and every crossing 55 deg on the schematic: 60.40 deg at ffm40_1v08 with GBW at least 78.8 kHz (signoff run at 6080e7d). The model with C_A raised by 15 % puts ffm40_1v08 at 56.70 deg after extraction and the crossings at 52.95 deg to 54.27 deg (``doc/sizing.rst``). The triode-MOS R_c was built and run, and it frees the crossings from the passive corners without lowering the least C_c (``doc/core.rst``, Triode R_c). Extraction comes with the core layout.
    * - R3
      - gm1/(2 pi C_c) is the asymptote, and the unity-gain crossing lies 13 % to 29 % lower, so predicted_gbw fails when the two are compared.
      - Serious
@@ -233,12 +233,12 @@ Feasibility of the whole OTA
      - Phase margin binds at ss85 with low passives.
      - Serious
      - The sizer predicts that crossing with its own passives, the triode-MOS R_c being the first remedy.
-     - Partly. The loop bench measured 50.7 deg at ss85_1v08 with low passives and 49.3 deg at ff85_1v08 on the first core (C_c 3.27 pF), which the model with node b alone had put at 61.8 deg and 60.0 deg. With the network model the sizer takes C_c to 5.15 pF, and the loop bench gives 61.6 deg and 60.6 deg there (``make crossings`` at 9ca209e, on the sizes of df9cc38). GBW then misses its row at 10 corners, so the triode-MOS R_c stays a remedy to try. ngspice ignores the poly's temperature coefficient (``doc/core.rst``).
+     - Covered on the schematic. The loop bench measured 50.7 deg at ss85_1v08 with low passives on the first core (C_c 3.27 pF). The sizer now moves C_c and R_c on the loop deck with that crossing among its targets, and ``make crossings`` gives 57.0 deg there and 55.2 deg at ff85_1v08, with C_c 3.155 pF and R_c 0.685 MOhm, while GBW holds at every corner (at 6080e7d). The triode-MOS R_c lifts the ss85_1v08 low-passives crossing by 0.5 deg at 3.7 pF and is not taken (``doc/core.rst``, Triode R_c). ngspice ignores the poly's temperature coefficient (``doc/core.rst``).
    * - F3
      - The strict V_SG9 rule cannot be held at fs27_1v08.
      - Moderate
      - Long cascodes. The sizer reports the shortfall and tries a pfet_01v8 top mirror and M9 before it accepts it.
-     - Covered by the record in ``doc/core.rst`` (Top cascode headroom): the shortfall is 32 mV at fs27_1v08 with 107.6 dB of predicted gain at the worst lock corner, the pfet_01v8 top mirror leaves node A at 0.03 V to 0.22 V, and dropping the cascode costs about 20 dB.
+     - Covered by the record in ``doc/core.rst`` (Top cascode headroom): the shortfall is 32 mV at fs27_1v08, and the gain on the ac bench is still 100.9 dB there (signoff run at 6080e7d). The sizer now lowers the top mirror's level for the cascodes, which cannot act with M7 at one 1/8 finger, and a longer unit, a narrower one and a shorter V_CP stack were run without a point that holds the cascodes and node b's room together. The pfet_01v8 top mirror left node A at 0.03 V to 0.22 V on the first core, and dropping the cascode cost about 20 dB.
 
 Review of the sized core
 ------------------------
@@ -256,9 +256,37 @@ Review of the sized core
      - Predicted phase margin is 10 % to 23 % above the loop bench, because the model has only node b and not the fold nodes or the follower's input.
      - Serious
      - The model carries the fold nodes and the top mirror's node with each device's own capacitances, and the loop case loads the output with the follower's input.
-     - Covered on the schematic. The model holds the 20 transistors of the signal path and the tails with their whole capacitance matrices, the QFG's coupling and return, and for the loop the capacitance that inn draws. The predict bench holds it to the loop bench within 0.96 % at the 15 corners (signoff run at df9cc38) and 1.28 % at the crossings (``make crossings``). An ngspice network of ideal elements holds the model within 0.001 deg, and a copy without the fold node p2 fails that check (``tests/test_linear_deck.py``). The extracted netlist comes with the core layout.
+     - Covered on the schematic. The model holds the 20 transistors of the signal path and the tails with their whole capacitance matrices, the QFG's coupling and return, and for the loop the capacitance that inn draws. The predict bench holds it to the loop bench within 2.47 % at the 15 corners (signoff run at 6080e7d) and 3.48 % at the crossings (``make crossings`` at 6080e7d), with R_c at 1.5 times its MCPZC value, and within 0.96 % and 1.28 % at the MCPZC R_c of df9cc38. An ngspice network of ideal elements holds the model within 0.001 deg, and a copy without the fold node p2 fails that check (``tests/test_linear_deck.py``). The extracted netlist comes with the core layout.
+   * - T2
+     - Long cascodes put the fold poles near the crossing (withdrawn after V3).
+     - Withdrawn
+     - The long cascodes stay, because most of their gate capacitance lies between vcp and the well, both AC grounds.
+     - Covered by the model, which takes every device's whole capacitance matrix with the bias lines as AC grounds, so a cascode's gate-to-well capacitance stands on no node, and by the predict bench, which holds it to the loop bench within 2.47 % at the 15 corners (signoff run at 6080e7d). M7C and M8C keep L = 8 um.
    * - T3
      - Phase margin is 49.4 deg at the ff85_1v08 crossing and 50.7 deg at ss85_1v08 with low passives, and ffm40_1v08 keeps 1.9 deg before extraction.
      - Serious
      - The sizer's target holds on the loop bench at the 15 corners and four crossings, with at least 60 deg at the worst lock corner on the schematic.
-     - Partly. The loop bench runs at the 15 corners in sign-off and at the crossings with ``make crossings``: 68.2 deg at ffm40_1v08 and 60.6 deg at ff85_1v08 with C_c at 5.15 pF, which misses GBW at 10 corners. The sizer still designs on its model, and the change to design on the bench comes with the next sizer issue.
+     - Covered on the schematic. ``trisub size`` moves C_c and R_c on the loop and ac decks until every lock corner gives 60 deg and every crossing 55 deg (``doc/core.rst``, Compensation on the loop deck), and ``tests/test_loop_search.py`` holds a crossing at 55.01 deg and 54.99 deg, R_c's bound corner just under 55 deg, and a deck that fails to run. Sign-off's loop bench gives 60.40 deg at ffm40_1v08 (signoff run at 6080e7d), and ``make crossings`` gives 58.2 deg at ssm40_1v08, 55.2 deg at ff85_1v08, 57.0 deg at ss85_1v08 with low passives and 55.3 deg at ffm40_1v32 with high passives (at 6080e7d). Extraction comes with the core layout, and the model puts the crossings at 52.95 deg to 54.27 deg after it.
+
+Review of the changed plan after the sized core
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V2
+     - A larger top mirror costs phase margin that C_c and R_c cannot buy back, and the window between GBW at ss85 and R_c's bound at ffm40_1v32 with high passives is narrow.
+     - Serious
+     - The top mirror stays small, the sizer holds R_c under the bound that ffm40_1v32 with high passives sets, and the triode-MOS R_c is tried now.
+     - Covered on the schematic. M7 and M8 stay at one 1/8 finger. The loop-deck search judges R_c's bound at ffm40_1v32_highrc at every point (55.33 deg at the point taken) with GBW at ss85 (78.8 kHz at ss85_1v32, signoff run at 6080e7d). The triode-MOS R_c was built and run at 19 corners and is recorded with its figures in ``doc/core.rst`` (Triode R_c). It frees the crossings but moves the least C_c by about 0.02 pF, so the poly R_c is kept.
+   * - V3
+     - A shorter or narrower cascode buys under 1 deg of lag, needs more saturation voltage, and the model's fold nodes must take each device's own terms.
+     - Serious
+     - The long cascodes stay, the model's fold nodes take each device's own node terms, and the cascodes' headroom comes from V_SG9 with the top mirror's level as a sizing variable, bounded by node A's room for M6.
+     - Partly, and missed. The model and the predict bench are as in T2. The sizer lowers the top mirror's level until M7C and M8C hold at fs27 and ff85_1v08 or M5 or M6 loses its room, but M7 and M8 sit at one finger of their 1/8 unit and M5 is already 1.7 mV short at the ssm40_1v08 crossing, so the cascodes stay 90.5 mV short at ff85_1v08 and 35.8 mV at fs27. A longer unit (1/16 and 1/20), a narrower one (0.42/8) and a shorter V_CP stack were run, and none holds both the cascodes and the room under them (``doc/core.rst``, Top cascode headroom). ``tests/test_top_level.py`` chooses between two levels in both orders. The shortfall stands in ``signoff/pending``.

@@ -81,7 +81,7 @@ The package installs the command `trisub`, which takes one subcommand:
 
 | Subcommand | Result |
 |---|---|
-| `trisub size` | sizes the core and the mirror network from the targets in `design/ota.toml`, the gm/ID tables and the operating point at every corner, then rewrites the sizes, schematics and symbols, the mirror bench's four range lines and the sizing report `doc/sizing.rst` |
+| `trisub size` | sizes the core and the mirror network from the targets in `design/ota.toml` (each group's inversion level, with n from the gm/ID tables), the tables and the operating point at every corner, lowers the top mirror's level for its cascodes, moves C_c and R_c on the loop and ac decks at the 15 corners and four crossings, then rewrites the sizes, schematics and symbols, the mirror bench's four range lines and the sizing report `doc/sizing.rst` |
 | `trisub schematic` | writes the schematics of `ota_mirrors`, `ota_core` and `ota` and the symbols of `ota_core` and `ota` into `xschem/` from the sizes in `design/ota_mirrors.toml` and `design/ota_core.toml` |
 | `trisub netlist` | netlists the cells and benches with xschem into `build/netlist/` and `build/benches/` |
 | `trisub layout` | writes the Magic script of `ota_mirrors` and runs Magic to make its GDS |
@@ -101,7 +101,7 @@ Generated files go to `build/` and are never committed. Every command writes its
 | schematic netlists of the three cells, from `trisub netlist` | `build/netlist/ota_mirrors.spice`, `build/netlist/ota_core.spice`, `build/netlist/ota.spice` |
 | bench decks, from `trisub netlist` | `build/benches/NAME.spice` |
 | run folders of `trisub bench` (deck, cell netlist, ngspice log) | `build/bench/NAME/CORNER/` |
-| working files of `trisub size`: the design tables, schematics and netlists of the current pass, the operating-point run of each corner, the characterisation of the MIM capacitor and the poly resistor, a record of each pass (`pass_N.toml`), and the outputs of the converged run before they are moved into place (`final/`) | `build/sizing/` |
+| working files of `trisub size`: the design tables, schematics and netlists of the current pass, the operating-point run of each corner, the loop and ac decks of each point of the compensation search (`decks/`), the characterisation of the MIM capacitor and the poly resistor, a record of each pass (`pass_N.toml`), and the outputs of the converged run before they are moved into place (`final/`) | `build/sizing/` |
 | AC decks of `trisub compensation --check` | `build/sizing/linear/NAME/` |
 | run folders of `trisub sweep` | `build/sweep/` |
 | run folders of the predict bench (operating point, R_c read-back, ac and loop runs) | `operating/`, `resistor/`, `ac/` and `loop/` in sign-off's run folder of the corner |
@@ -172,7 +172,7 @@ Every target creates `.venv` first if it is missing. `make` with no target runs 
 | Mirror network | `doc/mirrors.rst` | design note of the mirror network: current plan, hand calculation, sizes, compliance ranges and sweep results |
 | Requirements on the core | `doc/core_requirements.rst` | the rules that the first mirror network set for the core |
 | Core and sizer design note | `doc/core.rst` | how the core is sized, the results against the plan's stand-in, the top cascode's headroom, the hand-over and the tail fault |
-| Sizing report | `doc/sizing.rst` | written by `trisub size`: targets, passes, device sizes, compensation, prediction and operating point at every corner, and the misses |
+| Sizing report | `doc/sizing.rst` | written by `trisub size`: targets, inversion levels, the top mirror levels tried, passes, the loop-deck search, device sizes, compensation, prediction and operating point at every corner, and the misses |
 | gm/ID tables | `doc/tables.rst` | what the tables hold, how to build them and look a value up, accuracy and benchmark |
 | Compensation equations and the small-signal prediction | `doc/equations.rst` | the compensation equations, the thesis's worked example beside them, and the small-signal prediction against ngspice |
 | Design review | `doc/design_review.rst` | the review findings and the test or run that covers each |
