@@ -132,3 +132,37 @@ def test_deck_that_fails_to_run_is_an_error(tmp_path):
     decks = loop_search.Decks(tmp_path / "decks", jobs=1)
     with pytest.raises(SizingError, match="1 of 1 deck runs failed: loop at tt27_1v20"):
         decks.run(tmp_path / "missing" / "ota.spice", [("loop", "tt27_1v20")])
+
+
+# ---------------------------------------------------------------- the limits that the search reads
+
+
+def test_rows_read_from_the_locked_specification():
+    from trisub.sizing import corners
+
+    found = corners.row_limit("phase_margin", "min"), corners.row_limit("gbw", "min")
+    print(f"phase margin at least {found[0]} deg, GBW at least {found[1]} kHz")
+    assert found == (55, 60)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[spec]]\nname = \"gbw\"\nmin = 60\n[[spec]]\nname = \"gbw\"\nmin = 61\n", "has 2 rows gbw"),
+    ("[[spec]]\nname = \"dc_gain\"\nmin = 75\n", "has 0 rows gbw"),
+    ("[[spec]]\nname = \"gbw\"\nmin = \"60k\"\n", "min must be a number"),
+    ("[[spec]\nname = \"gbw\"\n", "is not valid TOML"),
+])
+def test_missing_twice_or_garbled_row_is_refused(tmp_path, text, message):
+    from trisub.sizing import corners
+
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    print(f"reading gbw from: {text!r}")
+    with pytest.raises(corners.CornerError, match=message):
+        corners.row_limit("gbw", "min", path)
+
+
+def test_missing_limits_file_is_refused(tmp_path):
+    from trisub.sizing import corners
+
+    with pytest.raises(corners.CornerError, match="cannot read the rows"):
+        corners.row_limit("gbw", "min", tmp_path / "missing.toml")

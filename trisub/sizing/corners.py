@@ -53,15 +53,20 @@ def _passives(entry, owner):
     return res
 
 
+def limits_file(path, what):
+    """The locked specification as TOML, refusing a file that cannot be read or parsed."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise CornerError(f"cannot read the {what} from {path}: {error.strerror or error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{path} is not valid TOML: {error}") from None
+
+
 def specification(path=LIMITS):
     """The corners of the locked specification, in its order."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise CornerError(f"cannot read the corners from {path}: {error.strerror or error}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{path} is not valid TOML: {error}") from None
+    data = limits_file(path, "corners")
     entries = data.get("corner")
     if not isinstance(entries, list) or not entries or not all(isinstance(entry, dict) for entry in entries):
         raise CornerError(f"{path} has no [[corner]] tables")
@@ -89,12 +94,7 @@ def specification(path=LIMITS):
 def row_limit(name, bound, path=LIMITS):
     """The min or max of one row of the locked specification."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise CornerError(f"cannot read the rows from {path}: {error.strerror or error}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{path} is not valid TOML: {error}") from None
+    data = limits_file(path, "rows")
     rows = [entry for entry in data.get("spec", []) if isinstance(entry, dict) and entry.get("name") == name]
     if len(rows) != 1:
         raise CornerError(f"{path} has {len(rows)} rows {name}, not one")
