@@ -465,6 +465,8 @@ Three attempts give the top mirror room to move, each a whole sizer run at 69fae
 
 Node b, not node A, is the tighter bound. M7 carries up to 204 nA in its one finger at the ssm40_1v08 crossing while M9 carries 59 nA a finger, so V_SG7 (0.893 V) stands 121 mV above V_SG9 (0.772 V) there, and node b sits at 0.187 V. A longer unit gives the cascodes their room at fs27 from 8.4 S/A and at ff85_1v08 from about 7.4 S/A, but by then node b leaves M5 in triode, and the sizer's sink correction widens M5 and M6 without end. Moving the V_CP stack's share instead only trades the cascodes' shortfall for M7's and M8's, because no split changes V_SG9 itself (83 mV short at ff85_1v08 in every run). The M5 figures of the attempts take M5's body bias at isink1, which the sizer's own check leaves out (1.7 mV short at ssm40_1v08 against 1.3 mV here). No attempt holds both the cascodes and the room under them, so the 1/8 unit and the stack at L = 20 um are kept, with the shortfalls listed in ``signoff/pending``. The figures come from the records of a study outside the project's commands (its margin script reads the sizer's last operating point), whose non-converged runs are the trend of an unfinished loop and not sized designs.
 
+Three of these units were also run through the sizer's level search at 548ff0c, before M5 was part of its bound. The 1/20 unit converged at level 0.365 with M7C and M8C 75.8 mV short at ff85_1v08, the 0.42/8 unit at levels 0.365 and 0.310 with them 151.0 mV and 147.9 mV short at fs27, and the 1/20 unit with the V_CP stack at L = 8 um at level 0.365 with them 19.2 mV short at ff85_1v08 and M6 79.4 mV clear at ssm40_1v08, the best of all runs that converged. Each then failed at the step that put M7 at one finger, where node b fell onto the sinks (V(b) - V(isink1) of 0 mV at ss85_1v08, sf27_1v08 and ssm40_1v08 in the 0.42/8 run) and the sink correction widened M5 and M6 until C_c needed a plate over 100 um or the gain slope failed its check at fs27_1v20. The benches on the last converged pass of the best run (the model's C_c of 5.90 pF, not a loop-deck point) gave 62.1 deg at ffm40_1v08, 55.7 deg at the ss85_1v08 low-passives crossing and 42.3 kHz at ss85_1v32. The search now bounds each level by M5's room as well as M6's, and a level at which the loop fails ends it, with the levels before it kept (``tests/test_top_level.py``).
+
 Earlier configurations on the first core stand as they were recorded. A pfet_01v8 top mirror and M9 gave V_SG9 of 0.86 V to 1.12 V, which left node A at 0.03 V to 0.22 V at 1.08 V, and the core without M7C and M8C lost about 20 dB of gain (83.9 dB at sf27_1v08).
 
 Hand-over and offset

@@ -110,3 +110,18 @@ def test_headroom_margins_take_each_device_own_saturation_voltage():
     del nodes["b"]
     with pytest.raises(KeyError):
         headroom_margins(op, corner, device, 0.98)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["failed_last", "failed_first"])
+def test_level_the_loop_failed_at_is_never_taken(order):
+    candidates = [trial(0.365, -0.090, 0.080), top_level.failed(0.31, SizingError("a plate of 119.37 um is outside 2 to 100 um\nmore"))]
+    trials = [candidates[index] for index in order]
+    print("; ".join(entry.line() for entry in trials))
+    assert top_level.choose(trials).level == 0.365
+    assert candidates[1].error == "a plate of 119.37 um is outside 2 to 100 um"
+    assert top_level.following([candidates[0], candidates[1]]) is None
+
+
+def test_only_failed_levels_is_an_error():
+    with pytest.raises(SizingError, match="no level"):
+        top_level.choose([top_level.failed(0.31, SizingError("no convergence"))])

@@ -8,7 +8,7 @@ import shutil
 from pathlib import Path
 
 from trisub import design, netlist
-from trisub.cli import progress
+from trisub.cli import progress, project_error
 from trisub.sizing import corners as corner_list
 from trisub.sizing import loop_search, operating, passives as passive_values, sizing_report, targets as target_file, top_level, writers
 from trisub.sizing.bias import Bias, cascode_widening, headroom_correction, measured_bias, start_bias
@@ -175,7 +175,15 @@ def size(targets, max_passes=10, log=print, jobs=None):
     record = Pass(number=0, bias=start_bias(targets, nominal), passives=START_PASSIVES)
     trials, finals = [], {}
     while level is not None:
-        final, history = iterate(step, record, max_passes)
+        try:
+            final, history = iterate(step, record, max_passes)
+        except Exception as error:
+            # A lower level that the loop cannot size ends the search, and the levels before it stand
+            if not trials or not project_error(error):
+                raise
+            trials.append(top_level.failed(level, error))
+            log(f"top mirror at {trials[-1].line()}")
+            break
         core = design.load_core(ITERATION / "design" / design.CORE.name)
         device = {entry.name: entry for entry in core.devices + mirrors.devices}
         trials.append(top_level.trial(level, final.ops, corners, device, targets.limits["saturation_fraction"],

@@ -107,7 +107,8 @@ def text(targets, result, reports, core, mirrors, ranges):
               "voltage at fs27 and at the ff85_1v08 crossing, or until M5 or M6 loses its own at some corner. Each row is the converged "
               "design at one level, and the level taken is the highest at which all hold, else the one whose cascodes miss least "
               "while M5 and M6 hold.", ""]
-    entries = [(f"{entry.level:.4g}", f"{entry.cascodes * 1e3:+.1f} at {entry.cascode_corner}", f"{entry.room * 1e3:+.1f} at {entry.room_corner}",
+    entries = [(f"{entry.level:.4g}", f"the sizer failed: {entry.error}", "", "") if entry.error else
+               (f"{entry.level:.4g}", f"{entry.cascodes * 1e3:+.1f} at {entry.cascode_corner}", f"{entry.room * 1e3:+.1f} at {entry.room_corner}",
                 "taken" if entry.level == result.notes["top_level"] else "") for entry in result.trials]
     lines += rows(("Level", "M7C and M8C, least margin (mV)", "M5 and M6, least margin (mV)", ""), entries)
 

@@ -24,12 +24,15 @@ class Trial:
     room: float
     room_corner: str
     sizes: tuple = ()
+    error: str = ""
 
     @property
     def holds(self):
-        return self.cascodes >= 0 and self.room >= 0
+        return not self.error and self.cascodes >= 0 and self.room >= 0
 
     def line(self):
+        if self.error:
+            return f"level {self.level:.4g}: the sizer failed ({self.error})"
         return (f"level {self.level:.4g}: cascodes {self.cascodes * 1e3:+.1f} mV at {self.cascode_corner}, "
                 f"M5 and M6 {self.room * 1e3:+.1f} mV at {self.room_corner}")
 
@@ -58,6 +61,11 @@ def trial(level, ops, corners, device, fraction, sizes=()):
     return Trial(level, cascodes[0], cascodes[1], room[0], room[1], tuple(sizes))
 
 
+def failed(level, error):
+    """A level at which the loop could not size the core, with the first line of its error."""
+    return Trial(level, -math.inf, "", -math.inf, "", (), str(error).splitlines()[0] or type(error).__name__)
+
+
 def following(trials):
     """The next level to try, or None once the cascodes hold, M5 or M6 has lost its room, the steps are spent or a step moved no finger.
 
@@ -65,7 +73,7 @@ def following(trials):
     step that moves no finger ends the search.
     """
     last = trials[-1]
-    if last.cascodes >= 0 or last.room < 0 or len(trials) > STEPS:
+    if last.error or last.cascodes >= 0 or last.room < 0 or len(trials) > STEPS:
         return None
     if len(trials) > 1 and last.sizes == trials[-2].sizes:
         return None
@@ -75,11 +83,13 @@ def following(trials):
 def choose(trials):
     """The highest level at which the cascodes, M5 and M6 hold; else, of those where M5 and M6 hold, the one whose cascodes miss least.
 
+    A level at which the loop failed is never taken.
     Where M5 and M6 hold at none, the level whose room misses least is taken, so that the shortfall
     stands with its best figure.
     """
+    trials = [entry for entry in trials if not entry.error]
     if not trials:
-        raise SizingError("no level of the top mirror was tried")
+        raise SizingError("no level of the top mirror was sized")
     if held := [entry for entry in trials if entry.holds]:
         return max(held, key=lambda entry: entry.level)
     if roomy := [entry for entry in trials if entry.room >= 0]:
