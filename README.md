@@ -31,6 +31,7 @@ These times were measured once each on an 8-core machine that other jobs were sh
 | `taskset -c 0,1 make test JOBS=2`, with a table build | 2 | 4 min 9 s, of which the tables took 119 s |
 | the `tables` and `test` stages of `.ci/run` at a03e511, on a clean clone | 8 | 40 s and 160 s |
 | the `tables`, `size` and `test` stages of `.ci/run` at f988d88, on a clean clone | 8 | 32 s, 135 s and 232 s |
+| the `tables`, `size`, `test` and `signoff` stages of `.ci/run` at ee02eaf, on a clean clone, with the sizer's loop-deck search and the n fault's two sizer runs | 8 | 28 s, 165 s, 215 s and 280 s |
 
 The earlier record in `doc/tables_benchmark.txt`, written by `trisub tables --benchmark`, gives 48.3 s with 8 workers and 146.3 s with 2.
 
