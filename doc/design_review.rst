@@ -288,5 +288,5 @@ Review of the changed plan after the sized core
    * - V3
      - A shorter or narrower cascode buys under 1 deg of lag, needs more saturation voltage, and the model's fold nodes must take each device's own terms.
      - Serious
-     - The long cascodes stay, the model's fold nodes take each device's own node terms, and the cascodes' headroom comes from V_SG9 with the top mirror's level as a sizing variable, bounded by node A's room for M6.
+     - The long cascodes stay, the model's fold nodes take each device's own capacitances with the bias lines as AC grounds, and the cascodes' headroom comes from V_SG9 with the top mirror's level as a sizing variable, bounded by node A's room for M6.
      - Partly, and missed. The model and the predict bench are as in T2. The sizer lowers the top mirror's level until M7C and M8C hold at fs27 and ff85_1v08 or M5 or M6 loses its room, but M7 and M8 sit at one finger of their 1/8 unit and M5 is already 1.7 mV short at the ssm40_1v08 crossing, so the cascodes stay 90.5 mV short at ff85_1v08 and 35.8 mV at fs27. A longer unit (1/16 and 1/20), a narrower one (0.42/8) and a shorter V_CP stack were run, and none holds both the cascodes and the room under them (``doc/core.rst``, Top cascode headroom). ``tests/test_top_level.py`` chooses between two levels in both orders. The shortfall stands in ``signoff/pending``.
