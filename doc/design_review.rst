@@ -19,7 +19,7 @@ First review
      - Doubling the slope factor n halves the gm/ID target, but C_c follows and GBW stays above 60 kHz, so the fault may not fail. A finger under 0.42 um would crash ngspice instead of failing a row.
      - Serious
      - The sizer rounds W to legal fingers, and C_c follows the worst-corner phase margin. A surviving fault stands on the list of misses with its analysis. The design is not weakened to catch it.
-     - Partly, and the fault survives. Each group's gm/ID is its inversion level over n U_T with n from the tables, and ``tests/test_sizing_rules.py`` holds that rule to n and U_T computed by hand within 0.1 %, which n doubled fails. A level that asks under half a finger takes one finger, the least legal width, and stands in the report's Misses. The fault ``slope_factor_doubled`` is built and run: the faulted sizer puts both pairs and M7C and M8C at one finger, the follower's output sits at the rail at sf27_1v08 and ssm40_1v08, and the sizer stops at its second pass, so no design exists to fail spec:gbw, and sign-off counts the failed build as no catch (signoff run at 6080e7d). It stands in ``signoff/pending`` with that analysis, and the entry ``slope_factor_doubled_refused`` catches the same patch through the sizer's refusal (``doc/core.rst``, The n fault).
+     - Partly, and the fault survives. Each group's gm/ID is its inversion level over n U_T with n from the tables, and ``tests/test_sizing_rules.py`` holds that rule within 0.1 % to the gm/ID that n from the table curve and U_T from its constants give, which a doubled n would miss by half. A level that asks under half a finger takes one finger, the least legal width, and stands in the report's Misses. The fault ``slope_factor_doubled`` is built and run: the faulted sizer puts both pairs and M7C and M8C at one finger, the follower's output sits at the rail at sf27_1v08 and ssm40_1v08, and the sizer stops at its second pass, so no design exists to fail spec:gbw, and sign-off counts the failed build as no catch (signoff run at 6080e7d). It stands in ``signoff/pending`` with that analysis, and the entry ``slope_factor_doubled_refused`` catches the same patch through the sizer's refusal (``doc/core.rst``, The n fault).
    * - R2
      - At ff -40 C with low MIM and poly and 15 % more C_A after extraction, a 60 degree design at tt gives about 54.5 degrees, under the 55 degree row.
      - Serious

@@ -100,9 +100,10 @@ def test_headroom_margins_take_each_device_own_saturation_voltage():
                                   sweep=operating.Sweep(input=numpy.array([0.5, 0.7]), nodes=nodes, idd=numpy.zeros(2), currents=currents))
     found = headroom_margins(op, corner, device, 0.98)
     unit = device["M6"].unit
-    by_hand = 0.47 - rules.saturation_voltage(unit.model, "tt", 27, unit.w, unit.l, 250e-9 / device["M6"].fingers, 0.98)
-    print(f"M6: {found['M6'] * 1e3:.2f} mV from the margins, {by_hand * 1e3:.2f} mV by hand; M5 {found['M5'] * 1e3:.2f} mV")
-    assert found["M6"] == pytest.approx(by_hand, abs=1e-9)
+    wanted = 0.47 - rules.saturation_voltage(unit.model, "tt", 27, unit.w, unit.l, 250e-9 / device["M6"].fingers, 0.98)
+    print(f"M6: {found['M6'] * 1e3:.2f} mV from the margins, {wanted * 1e3:.2f} mV from the least V_DS of 0.47 V and the table rule's "
+          f"saturation voltage at 250 nA; M5 {found['M5'] * 1e3:.2f} mV")
+    assert found["M6"] == pytest.approx(wanted, abs=1e-9)
     assert found["M5"] < found["M6"]
     assert set(found) == {"M7C", "M8C", "M5", "M6"}
 

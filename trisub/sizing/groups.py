@@ -38,21 +38,15 @@ def gm_at(group, fingers, current, vds, vsb, corner):
     return rules.point_at_current(group.model, *corner, group.w, group.l, vds, current / fingers, vsb).gm_id * current
 
 
-def group_gm_id(group, vds, corner, vsb=0.0, level=None):
-    """The gm/ID that a group's inversion level, or the level given, asks for at its bias."""
-    vds, vsb = table_bias(group, vds, vsb, corner)
-    return rules.level_gm_id(group.model, *corner, group.w, group.l, vds, group.level if level is None else level, vsb)
-
-
 def fingers_at_level(group, current, vds, corner, vsb=0.0, name=None, level=None, taken=None, asked=None):
-    """Fingers of a group's device at its level, noting the gm/ID taken and the unrounded count under the device's name.
+    """Fingers of a group's device at its level, or the level given, noting the gm/ID taken and the unrounded count.
 
     A level that asks for less than half a finger takes one finger, the unit's least legal size, so
     the device then sits at a lower gm/ID than its level, and the count asked is kept for the report.
     """
     name = name or group.name
-    gm_id = group_gm_id(group, vds, corner, vsb, level)
     vds, vsb = table_bias(group, vds, vsb, corner)
+    gm_id = rules.level_gm_id(group.model, *corner, group.w, group.l, vds, group.level if level is None else level, vsb)
     per_finger = rules.finger_current(group.model, *corner, group.w, group.l, vds, gm_id, vsb)
     if taken is not None:
         taken[name] = gm_id

@@ -10,9 +10,9 @@ from pathlib import Path
 from trisub import design, netlist
 from trisub.cli import progress, project_error
 from trisub.sizing import corners as corner_list
-from trisub.sizing import loop_search, operating, passives as passive_values, sizing_report, targets as target_file, top_level, writers
+from trisub.sizing import (loop_search, operating, passives as passive_values, prediction, sizing_report, targets as target_file,
+                           top_level, writers)
 from trisub.sizing.bias import Bias, cascode_widening, headroom_correction, measured_bias, start_bias
-from trisub.sizing import prediction
 from trisub.sizing.compensation import (START_PASSIVES, DrawnPassives, loop_stages, margin_targets, passive_scales, predict_at,
                                         qfg_capacitance, solve_compensation)
 from trisub.sizing.corner_checks import corner_report
@@ -48,7 +48,6 @@ class Pass:
     ops: dict = dataclasses.field(default_factory=dict)
     smalls: dict = dataclasses.field(default_factory=dict)
     predictions: dict = dataclasses.field(default_factory=dict)
-    top_level: float | None = None
 
 
 @dataclasses.dataclass(frozen=True, kw_only=True)
@@ -122,6 +121,15 @@ def size(targets, max_passes=10, log=print, jobs=None):
     except corner_list.CornerError as error:
         raise SizingError(str(error)) from None
     wanted = margin_targets(targets, corners, {corner.name for corner in lock}, crossing_pm)
+
+    # Refuse corners that the two searches cannot judge, before any simulation
+    limits = loop_search.Limits(
+        pm_deg=wanted, gbw_hz=gbw_hz, gbw_corners=tuple(corner.name for corner in lock if (corner.process, corner.temp) == GBW_CORNER),
+        slew_v_per_s=targets.limits["slew_v_per_us"] * 1e6,
+        slew_corners=tuple(corner.name for corner in lock if (corner.process, corner.temp) == SLEW_CORNER), bound_corner=BOUND_CORNER)
+    if BOUND_CORNER not in wanted or not limits.gbw_corners or not limits.slew_corners:
+        raise SizingError(f"the corners hold no {BOUND_CORNER}, or no corner at {GBW_CORNER} or {SLEW_CORNER}")
+    top_level.watched(corners)
     log("characterising the MIM capacitor and the poly resistor")
     passive_table = passive_values.characterise(workers=jobs)
     nominal_passives = passive_table["typ", 27]
@@ -167,11 +175,11 @@ def size(targets, max_passes=10, log=print, jobs=None):
         widening = cascode_widening(targets, ops, lock, mirrors, previous.bias.cascode_widening)
         record = Pass(number=number, bias=measured_bias(ops[NOMINAL], nominal, correction, widening), passives=passives,
                       fingers=fingers, notes=notes, ca=smalls[NOMINAL].ca_raw, cq=drawn_cq, cc=cc, rc=rc, ops=ops,
-                      smalls=smalls, predictions=predictions, top_level=level)
+                      smalls=smalls, predictions=predictions)
         (ITERATION / f"pass_{number}.toml").write_text(writers.pass_text(record))
         return record
 
-    # Lower the top mirror's level until its cascodes keep their saturation voltage or M6 loses its room
+    # Lower the top mirror's level until its cascodes keep their saturation voltage or M5 or M6 loses its room
     record = Pass(number=0, bias=start_bias(targets, nominal), passives=START_PASSIVES)
     trials, finals = [], {}
     while level is not None:
@@ -198,12 +206,6 @@ def size(targets, max_passes=10, log=print, jobs=None):
         log(f"top mirror: chose {chosen_trial.line()}")
 
     # Move C_c and R_c on the loop deck from the model's solution
-    limits = loop_search.Limits(
-        pm_deg=wanted, gbw_hz=gbw_hz, gbw_corners=tuple(corner.name for corner in lock if (corner.process, corner.temp) == GBW_CORNER),
-        slew_v_per_s=targets.limits["slew_v_per_us"] * 1e6,
-        slew_corners=tuple(corner.name for corner in lock if (corner.process, corner.temp) == SLEW_CORNER), bound_corner=BOUND_CORNER)
-    if BOUND_CORNER not in wanted or not limits.gbw_corners or not limits.slew_corners:
-        raise SizingError(f"the corners hold no {BOUND_CORNER}, or no corner at {GBW_CORNER} or {SLEW_CORNER}")
     chosen, deck_history = deck_compensation(targets, final, corners, passive_table, limits, jobs, log)
     predictions = predict_at(targets, final.smalls, corners, passive_table, chosen.passives, chosen.cc, chosen.rc)
     extracted = predict_at(targets, final.smalls, corners, passive_table, chosen.passives, chosen.cc, chosen.rc,

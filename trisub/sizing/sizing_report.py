@@ -96,7 +96,7 @@ def text(targets, result, reports, core, mirrors, ranges):
     thermal = spice.thermal_voltage(result.history[-1].bias.corner[1])
     for name, gm_id in result.notes["gm_id"].items():
         group = next(group for group in targets.groups.values() if name in group.devices)
-        level = result.notes.get("top_level", group.level) if group.name == "top" else group.level
+        level = result.notes["top_level"] if group.name == "top" else group.level
         entries.append((group.name, name, f"{level:.4g}", f"{level / (gm_id * thermal):.4f}", f"{gm_id:.2f}",
                         f"{result.notes['asked'][name]:.2f}"))
     lines += rows(("Group", "Sized as", "Level", "n", "gm/ID (S/A)", "Fingers asked"), entries)
