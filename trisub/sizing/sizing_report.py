@@ -197,7 +197,7 @@ def text(targets, result, reports, core, mirrors, ranges):
                         f"{values['qfg_tau_ms']:.3f}", f"{values['handover_v']:.3f}",
                         f"{values['c_tail_pf']:.2f}", f"{by_name['slew_rise'].value / 1e6 * 1e3:.1f}"))
     lines += rows(("Corner", "I_DD worst (nA at V_in)", "I_DD at VDD/2 (nA)", "Output stage (nA)", "ibias (V)", "V(qfg) - V_BN (mV), gmin 1e-15",
-                   "QFG time constant (ms)", "Hand-over (V)", "C_tail (pF)", "Rising slew (mV/us)"), entries)
+                   "QFG time constant (ms)", "Hand-over (V)", "C_tail (pF)", "Rising slew estimate, I_tail / (C_c + C_tail) (mV/us)"), entries)
 
     lines += ["Saturation margins", "------------------", "",
               "Each V_SD (V_DS for M5 and M6) is the least over the sweep, and each saturation voltage is the device's own from the tables at its largest current "

@@ -1,6 +1,6 @@
 # Trisub
 
-Trisub sizes, draws and signs off a sub-threshold two-stage OTA on SKY130 at 1.2 V: a complementary folded-cascode first stage, a class-AB quasi-floating-gate output stage, MCPZC compensation and a mirror network fed by a 50 nA reference. The Python package `trisub` writes the schematics and layouts, runs the benches in ngspice and checks the layout, and the sign-off command `signoff` judges the result on the extracted netlist at the 15 corners of the specification.
+Trisub sizes, draws and signs off a sub-threshold two-stage OTA on SKY130 at 1.2 V: a complementary folded-cascode first stage, a class-AB quasi-floating-gate output stage, MCPZC compensation and a mirror network fed by a 50 nA reference. The OTA is compensated for a 10 pF load, and a lighter load lowers its phase margin and can make the follower oscillate, while a heavier one lowers it too. The Python package `trisub` writes the schematics and layouts, runs the benches in ngspice and checks the layout, and the sign-off command `signoff` judges the result on the extracted netlist at the 15 corners of the specification.
 
 The mirror network `ota_mirrors` is drawn, laid out and signed off in DRC, LVS and extraction. The core `ota_core` and the top level `ota` are sized by `trisub size` and drawn as schematics, and have no layout yet. Everything that is not built or not met yet is listed in `signoff/pending`.
 
