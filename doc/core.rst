@@ -472,7 +472,7 @@ Earlier configurations on the first core stand as they were recorded. A pfet_01v
 Hand-over and offset
 --------------------
 
-The hand-over midpoint moves from 0.40 V (ssm40_1v08) to 0.88 V (ss85_1v32), and at fs27_1v32 the switch carries only a part of the tail at the top of the sine. The offset step across the hand-over has a Pelgrom 3 sigma of 9.0 mV to 13.7 mV against the 0.79 mV to 1.21 mV that the THD row allows at each corner's own midpoint (cases S3 and C4). One finger of the top mirror, 8 um^2 a device, sets most of it, and the pairs and sinks add about 1.2 mV of sigma by the same estimate. The step is a listed miss (case S3).
+The hand-over midpoint moves from 0.40 V (ssm40_1v08) to 0.88 V (ss85_1v32), and at fs27_1v32 the switch carries only a part of the tail at the top of the sine. The offset step across the hand-over has a Pelgrom 3 sigma of 9.0 mV to 13.7 mV against the 0.79 mV to 1.21 mV that the THD row allows at each corner's own midpoint (cases S3 and C4). One finger of the top mirror, 8 um^2 a device, sets most of it, and the pairs and sinks add about 1.2 mV of sigma by the same estimate. The step is a listed miss.
 
 The tail fault
 --------------

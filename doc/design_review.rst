@@ -24,7 +24,7 @@ First review
      - At ff -40 C with low MIM and poly and 15 % more C_A after extraction, a 60 degree design at tt gives about 54.5 degrees, under the 55 degree row.
      - Serious
      - The sizer predicts each corner and crossing with its own passives and designs for 60 degrees at the worst. A triode-MOS R_c is the fall-back.
-     - Partly. ``trisub size`` runs the loop deck at the 15 corners and four crossings, each with its own MIM and poly values, and moves C_c and R_c until every lock corner gives 60 deg and every crossing 55 deg on the schematic: 60.40 deg at ffm40_1v08 with GBW at least 78.8 kHz (signoff run at 6080e7d). The model with C_A raised by 15 % puts ffm40_1v08 at 56.70 deg after extraction and the crossings at 52.95 deg to 54.27 deg (``doc/sizing.rst``). The sizer's 55 deg at the crossings holds on the schematic, and the crossings ff85_1v08 and ffm40_1v32_highrc already fall below the row once the mirror network's extracted layout is simulated. The triode-MOS R_c was built and run, and it frees the crossings from the passive corners without lowering the least C_c (``doc/core.rst``, Triode R_c). Extraction comes with the core layout.
+     - Partly. ``trisub size`` runs the loop deck at the 15 corners and four crossings, each with its own MIM and poly values, and moves C_c and R_c until every lock corner gives 60 deg and every crossing 55 deg on the schematic: 60.40 deg at ffm40_1v08 with GBW at least 78.8 kHz (signoff run at 6080e7d). The model with C_A raised by 15 % puts ffm40_1v08 at 56.70 deg after extraction and the crossings at 52.95 deg to 54.27 deg (``doc/sizing.rst``). The crossings ff85_1v08 and ffm40_1v32_highrc already fall below the row once the mirror network's extracted layout is simulated. The triode-MOS R_c was built and run, and it frees the crossings from the passive corners without lowering the least C_c (``doc/core.rst``, Triode R_c). Extraction comes with the core layout.
    * - R3
      - gm1/(2 pi C_c) is the asymptote, and the unity-gain crossing lies 13 % to 29 % lower, so predicted_gbw fails when the two are compared.
      - Serious
